@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := nmirror_large nmirror_small pmirror device_limits
+GDS := $(CELLS:%=build/gds/%.gds)
+LIB := $(wildcard lib/*.tcl)
+CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+
+export PDK_ROOT PDK := ihp-sg13g2
+
+.PHONY: all layouts signoff check-guard test clean
+.DELETE_ON_ERROR:
+
+all: layouts signoff
+
+layouts: $(GDS)
+
+# Magic leaves its scratch files in the current folder, so every cell runs in its own
+build/gds/%.gds: cells/%.tcl cells/common.tcl $(LIB)
+	@mkdir -p build/run/$* build/gds
+	cd build/run/$* && MAGIC_SCRIPT=$(CURDIR)/cells/$*.tcl GDS_DIR=$(CURDIR)/build/gds \
+		$(MAGIC) $(CURDIR)/tools/magic_batch.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@
+
+signoff: layouts
+	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+check-guard: layouts
+	@status=0; for cell in $(CELLS); do \
+		$(PYTHON_EXE) tools/guard_check.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+# Every part runs even when an earlier one fails, so that CI shows all of them
+test: layouts
+	@status=0; \
+	bash tests/run || status=1; \
+	$(MAKE) --no-print-directory check-guard || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

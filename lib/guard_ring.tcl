@@ -1,0 +1,99 @@
+namespace eval kurfold {
+    namespace export guard_ring guard_ring_check
+
+    proc guard_ring_check {params} {
+        require_keys guard_ring $params {type box width}
+        foreach key {type box} {
+            if {![dict exists $params $key]} {
+                error "kurfold: guard_ring needs parameter '$key'"
+            }
+        }
+        set type [dict get $params type]
+        if {$type ni {p n}} {
+            error "kurfold: type '$type' must be p (substrate ring) or n (n-well ring)"
+        }
+        set box [dict get $params box]
+        if {[llength $box] != 4} {
+            error "kurfold: box '$box' must be {x1 y1 x2 y2} in um"
+        }
+        set nm {}
+        foreach name {x1 y1 x2 y2} value $box {
+            lappend nm [to_nm box.$name $value]
+        }
+        lassign $nm x1 y1 x2 y2
+        set contact [expr {[rules::rule cont_size] + 2 * [rules::rule act_enc_cont]}]
+        set width [expr {[dict exists $params width] ? [to_nm width [dict get $params width]] : $contact}]
+        if {$width < $contact} {
+            error "kurfold: width [expr {$width / 1000.0}] um is below [expr {$contact / 1000.0}] um, one contact row ([rules::rulename act_enc_cont])"
+        }
+        # The hole must hold the ring's own contact spacing and an n-well's minimum width
+        set hole [rules::rule nwell_width]
+        if {$x2 - $x1 < $hole || $y2 - $y1 < $hole} {
+            error "kurfold: box [join $box { }] is narrower than [expr {$hole / 1000.0}] um ([rules::rulename nwell_width])"
+        }
+        return [dict create type $type x1 $x1 y1 $y1 x2 $x2 y2 $y2 width $width]
+    }
+
+    # The box is the hole: the ring's diffusion starts at its edge
+    proc guard_ring {params} {
+        set r [guard_ring_check $params]
+        return [guard_ring_draw $r]
+    }
+
+    proc guard_ring_draw {r} {
+        dict with r {}
+        if {$type eq "p"} {
+            set diff psd
+            set diffcont psc
+        } else {
+            set diff nsd
+            set diffcont nsc
+        }
+        set enclosure [rules::rule act_enc_cont]
+        set cont [rules::rule cont_size]
+        set ox1 [expr {$x1 - $width}]
+        set oy1 [expr {$y1 - $width}]
+        set ox2 [expr {$x2 + $width}]
+        set oy2 [expr {$y2 + $width}]
+
+        if {$type eq "n"} {
+            set margin [rules::rule nwell_enc_ntie]
+            paint nwell [expr {$ox1 - $margin}] [expr {$oy1 - $margin}] [expr {$ox2 + $margin}] [expr {$oy2 + $margin}]
+        }
+
+        # DIFFUSION, CONTACTS, METAL1
+        set sides [list \
+            [list $ox1 $oy1 $ox2 $y1] \
+            [list $ox1 $y2 $ox2 $oy2] \
+            [list $ox1 $oy1 $x1 $oy2] \
+            [list $x2 $oy1 $ox2 $oy2]]
+        foreach side $sides {
+            paint $diff {*}$side
+        }
+        set inset [expr {($width - $cont) / 2}]
+        set cx1 [expr {$ox1 + $inset}]
+        set cy1 [expr {$oy1 + $inset}]
+        set cx2 [expr {$ox2 - $inset}]
+        set cy2 [expr {$oy2 - $inset}]
+        paint $diffcont $cx1 $cy1 $cx2 [expr {$cy1 + $cont}]
+        paint $diffcont $cx1 [expr {$cy2 - $cont}] $cx2 $cy2
+        # Side rows stop a contact space short of the corners, so the cut arrays never meet
+        set space [rules::rule cont_space]
+        set sy1 [expr {$cy1 + $cont + $space}]
+        set sy2 [expr {$cy2 - $cont - $space}]
+        paint $diffcont $cx1 $sy1 [expr {$cx1 + $cont}] $sy2
+        paint $diffcont [expr {$cx2 - $cont}] $sy1 $cx2 $sy2
+
+        set metal [expr {max($width - 40, 260)}]
+        set mi [expr {($width - $metal) / 2}]
+        set rails {}
+        foreach side $sides {
+            lassign $side a b c e
+            set rect [list [expr {$a + $mi}] [expr {$b + $mi}] [expr {$c - $mi}] [expr {$e - $mi}]]
+            paint m1 {*}$rect
+            lappend rails $rect
+        }
+        return [dict create type $type rails $rails outer [list $ox1 $oy1 $ox2 $oy2] \
+            inner [list $x1 $y1 $x2 $y2]]
+    }
+}

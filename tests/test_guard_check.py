@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOL = ROOT / "tools" / "guard_check.py"
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+sys.dont_write_bytecode = True  # keep __pycache__ out of tests/cases
+
+try:
+    import guard_fixtures as fixtures
+except ImportError as error:
+    print("not ok guard_check.klayout_import")
+    print(f"guard fixtures need klayout in {sys.executable}: {error}", file=sys.stderr)
+    sys.exit(1)
+
+# The fixtures import klayout, so this python can run the tool when PYTHON_EXE is unset.
+PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
+
+NMOS_FAIL = "FAIL nmos gate at ({}): not inside a closed p+ substrate ring that holds no n-well"
+PMOS_FAIL = "FAIL pmos gate at ({}): not inside a closed n-well tie ring that holds no nmos gate"
+
+
+class GuardCheck(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory(prefix="guard_check_")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_check(self, fixture, *options):
+        path = Path(self.folder.name) / f"{fixture.__name__}.gds"
+        fixture(path)
+        return self.run_tool(path, *options)
+
+    def run_tool(self, path, *options):
+        return subprocess.run(
+            [PYTHON, str(TOOL), str(path), *options],
+            capture_output=True, text=True, timeout=120,
+        )
+
+    # VERDICTS
+    def assert_pass(self, result, cell, nmos, pmos):
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(
+            result.stdout.splitlines(),
+            [f"guard_check {cell}: {nmos} nmos, {pmos} pmos gates, 0 failures", "PASS"],
+        )
+
+    def assert_fail(self, result, cell, nmos, pmos, expected):
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(sorted(line for line in lines if line.startswith("FAIL ")), sorted(expected))
+        self.assertEqual(lines[-2:], [f"guard_check {cell}: {nmos} nmos, {pmos} pmos gates, {len(expected)} failures", "FAIL"])
+        for line in expected:
+            self.assertIn("not inside a closed", line)
+
+    def assert_cannot_run(self, result, phrase):
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn(phrase, result.stderr)
+        self.assertNotIn("PASS", result.stdout)
+
+    # CLEAN CELLS
+    def test_clean(self):
+        self.assert_pass(self.run_check(fixtures.clean), "clean", 2, 2)
+
+    def test_nmos_alone(self):
+        self.assert_pass(self.run_check(fixtures.nmos_alone), "nmos_alone", 2, 0)
+
+    def test_pmos_alone(self):
+        self.assert_pass(self.run_check(fixtures.pmos_alone), "pmos_alone", 0, 2)
+
+    # MISSING OR SHARED RINGS
+    def test_nmos_ring_deleted(self):
+        expected = [NMOS_FAIL.format("2.305, 2.400"), NMOS_FAIL.format("2.775, 2.400")]
+        self.assert_fail(self.run_check(fixtures.nmos_ring_deleted), "clean", 2, 2, expected)
+
+    def test_pmos_ring_deleted(self):
+        expected = [PMOS_FAIL.format("6.605, 2.500"), PMOS_FAIL.format("7.075, 2.500")]
+        self.assert_fail(self.run_check(fixtures.pmos_ring_deleted), "clean", 2, 2, expected)
+
+    def test_shared_outer_ring(self):
+        expected = [NMOS_FAIL.format("1.405, 2.400")]
+        self.assert_fail(self.run_check(fixtures.shared_outer_ring), "shared_outer_ring", 1, 1, expected)
+
+    def test_n_ring_holds_nmos(self):
+        expected = [PMOS_FAIL.format("1.905, 2.400"), PMOS_FAIL.format("2.375, 2.400")]
+        self.assert_fail(self.run_check(fixtures.n_ring_holds_nmos), "n_ring_holds_nmos", 2, 2, expected)
+
+    # OPEN OR UNCONTACTED RINGS
+    def test_p_ring_gap(self):
+        expected = [NMOS_FAIL.format("1.305, 1.400"), NMOS_FAIL.format("1.775, 1.400")]
+        self.assert_fail(self.run_check(fixtures.p_ring_gap), "p_ring_gap", 2, 0, expected)
+
+    def test_n_ring_gap(self):
+        expected = [PMOS_FAIL.format("1.605, 1.700"), PMOS_FAIL.format("2.075, 1.700")]
+        self.assert_fail(self.run_check(fixtures.n_ring_gap), "n_ring_gap", 0, 2, expected)
+
+    def test_ring_without_contacts(self):
+        expected = [NMOS_FAIL.format("1.305, 1.400"), NMOS_FAIL.format("1.775, 1.400")]
+        self.assert_fail(self.run_check(fixtures.ring_without_contacts), "ring_without_contacts", 2, 0, expected)
+
+    def test_ring_three_sides(self):
+        expected = [NMOS_FAIL.format("1.305, 1.400"), NMOS_FAIL.format("1.775, 1.400")]
+        self.assert_fail(self.run_check(fixtures.ring_three_sides), "ring_three_sides", 2, 0, expected)
+
+    # FAILING GATE POSITION
+    def test_ringed_left(self):
+        expected = [NMOS_FAIL.format("3.905, 1.400")]
+        self.assert_fail(self.run_check(fixtures.ringed_left), "ringed_left", 2, 0, expected)
+
+    def test_ringed_right(self):
+        expected = [NMOS_FAIL.format("0.905, 1.400")]
+        self.assert_fail(self.run_check(fixtures.ringed_right), "ringed_right", 2, 0, expected)
+
+    def test_placed_rotated(self):
+        expected = [NMOS_FAIL.format("18.600, 13.905")]
+        self.assert_fail(self.run_check(fixtures.placed_rotated), "placed_rotated", 2, 0, expected)
+
+    # CELL CHOICE
+    def test_two_tops(self):
+        self.assert_cannot_run(self.run_check(fixtures.two_tops), "several top cells")
+
+    def test_two_tops_alpha(self):
+        self.assert_pass(self.run_check(fixtures.two_tops, "--cell", "alpha"), "alpha", 2, 0)
+
+    def test_two_tops_beta(self):
+        expected = [NMOS_FAIL.format("0.405, 0.500")]
+        self.assert_fail(self.run_check(fixtures.two_tops, "--cell", "beta"), "beta", 1, 0, expected)
+
+    def test_missing_cell(self):
+        self.assert_cannot_run(self.run_check(fixtures.two_tops, "--cell", "gamma"), "no cell gamma")
+
+    # UNUSABLE INPUT
+    def test_missing_file(self):
+        path = Path(self.folder.name) / "absent.gds"
+        self.assert_cannot_run(self.run_tool(path), "no such file")
+
+    def test_garbage(self):
+        self.assert_cannot_run(self.run_check(fixtures.garbage), "not a GDS stream")
+
+    def test_header_then_garbage(self):
+        self.assert_cannot_run(self.run_check(fixtures.header_then_garbage), "cannot read GDS")
+
+    def test_truncated(self):
+        self.assert_cannot_run(self.run_check(fixtures.truncated), "cannot read GDS")
+
+    def test_no_cells(self):
+        self.assert_cannot_run(self.run_check(fixtures.no_cells), "no cells")
+
+    def test_no_devices(self):
+        self.assert_cannot_run(self.run_check(fixtures.no_devices), "no MOS gates")
+
+
+# HARNESS OUTPUT
+class LineResult(unittest.TestResult):
+    @staticmethod
+    def case(test):
+        name = getattr(test, "_testMethodName", None) or str(test).split()[0]
+        return name.removeprefix("test_")
+
+    def report(self, test, passed, detail=None):
+        print(f"{'ok' if passed else 'not ok'} guard_check.{self.case(test)}", flush=True)
+        if detail:
+            print(detail, file=sys.stderr, flush=True)
+
+    def addSuccess(self, test):
+        super().addSuccess(test)
+        self.report(test, True)
+
+    def addFailure(self, test, err):
+        super().addFailure(test, err)
+        self.report(test, False, self.failures[-1][1])
+
+    def addError(self, test, err):
+        super().addError(test, err)
+        self.report(test, False, self.errors[-1][1])
+
+    def addSkip(self, test, reason):
+        super().addSkip(test, reason)
+        self.report(test, False, f"skipped: {reason}")
+
+
+def main():
+    suite = unittest.defaultTestLoader.loadTestsFromTestCase(GuardCheck)
+    result = LineResult()
+    suite.run(result)
+    passed = result.wasSuccessful() and not result.skipped and result.testsRun > 0
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

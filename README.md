@@ -1,0 +1,54 @@
+# kurfold
+
+kurfold is a Tcl library of parameterised analog layout primitives for the low-voltage devices of IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, 1.2 V). The primitives are Magic procs that paint diffusion, poly, contacts and metal on the kit's technology file. Each takes its parameters as a dict, checks them before drawing, and returns the position and layer of its pins.
+
+The library is proved by `folder8`, an 8-fold current-mode sawtooth folding amplifier (1 uA folds, 8 uA full scale) that is to be laid out whole and signed off after extraction at fifteen corners and in a 40-sample Monte Carlo. The folder, its encoder, the transimpedance stage and the IP views are not built yet. signoff/pending lists every part that is still open.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the kit's ihp-sg13g2 technology file | drawing every layout (`make`), extraction in the generator tests |
+| netgen | LVS inside `signoff` |
+| ngspice 45, with `PDK=ihp-sg13g2` and the kit's .spiceinit | benches and the project's own tests |
+| KLayout, with the klayout Python module under `$PYTHON_EXE` | the kit's DRC deck inside `signoff`, and tools/guard_check.py |
+| xschem | the folder's schematics, once they are drawn |
+| `signoff` | sign-off of every configuration in signoff/ |
+
+`signoff` is the project's sign-off command. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Every tool above is installed on the build machine, and none was replaced by another.
+
+## Set-up
+
+    make          # builds every layout and netlist from source and runs sign-off on them
+    make test     # everything CI runs: the project's tests, the guard-ring check and sign-off
+
+CI runs `bash .ci/run`, which checks the tools, calls `make test`, prints signoff/pending and ends with the count of the project's own tests. GDS files are built into build/ and never committed.
+
+## Primitives
+
+| proc | draws |
+|---|---|
+| `kurfold::device` | one row of fingers of one type with shared diffusion, a contact column between fingers, a gate strap, a source bus on Metal1 and a drain bus on Metal2; channels longer than 10 um become equal series segments |
+| `kurfold::guard_ring` | a closed p+ substrate ring, or an n+ tie ring in its own n-well, around a given box |
+| `kurfold::cascode_mirror` | a regulated cascode mirror: the reference and N outputs, each with its mirror device, cascode and regulation amplifier, and the bias tap and bias device of the amplifiers' loads |
+
+The mirror array, the differential pair and the transmission gate are not built yet. The design rules that the generators use are held once in lib/rules.tcl, each beside its name in the kit's layout rules. doc/cascode_mirror.rst explains why the cascode mirror is regulated.
+
+## Test cells
+
+The `prims` configuration (signoff/prims.toml) signs off the test cells at five corners.
+
+| cell | contents |
+|---|---|
+| nmirror_large | NMOS cascode mirror 1:1:1, mirror devices 6/16 um drawn as two 8 um segments, in a p+ ring |
+| nmirror_small | NMOS cascode mirror 1:1:1, mirror devices 2/6 um, in a p+ ring |
+| pmirror | PMOS cascode mirror 1:1:1, mirror devices 10/10 um, in an n-well ring |
+| device_limits | the device and ring generators at their smallest drawable sizes, and a channel just past one segment |
+
+Each cell's schematic in schematics/ is written apart from its layout. The mirror bench (benches/mirror.sp) prints `copy_error_pct`, the largest copy error of every output at 1 uA and 8 uA with the outputs held at 0.6 V. In `signoff run signoff/prims.toml` all four cells pass drc, lvs and pex, and the worst copy error of the extracted cells is 0.100 % at ff_125 against the 0.2 % limit.
+
+tools/guard_check.py checks that every NMOS gate lies inside a closed p+ ring that holds no n-well and every PMOS gate inside a closed n-well tie ring that holds no NMOS gate. `make check-guard` runs it on every built cell.
+
+## Tests
+
+`bash tests/run` runs the generator tests (tcltest inside Magic), the guard-check tests and the mirror bench's own tests, and ends with `N passed, N failed`. A failing case that is listed as a `miss:` row in signoff/pending is counted but does not fail the run.
