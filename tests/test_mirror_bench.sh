@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs benches/mirror.sp on stand-in mirrors whose copy errors are set by hand, and checks what it prints
+# Runs benches/mirror.sp on stand-in mirrors with fixed copy ratios, and checks what it prints
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/run/mirror_bench

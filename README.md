@@ -49,6 +49,10 @@ Each cell's schematic in schematics/ is written apart from its layout. The mirro
 
 tools/guard_check.py checks that every NMOS gate lies inside a closed p+ ring that holds no n-well and every PMOS gate inside a closed n-well tie ring that holds no NMOS gate. `make check-guard` runs it on every built cell.
 
+## Documents and study
+
+doc/primitives.rst gives the parameters and pins of every primitive, doc/cascode_mirror.rst the circuit of the regulated cascode mirror and the study that chose it, and doc/design_review.rst the findings of the plan's review with the test or run that covers each. The study's sweeps are in study/cascode_mirror/sweep.py and run outside CI, except its own check.
+
 ## Tests
 
-`bash tests/run` runs the generator tests (tcltest inside Magic), the guard-check tests and the mirror bench's own tests, and ends with `N passed, N failed`. A failing case that is listed as a `miss:` row in signoff/pending is counted but does not fail the run.
+`bash tests/run` runs the generator tests (tcltest inside Magic), the guard-check tests, the mirror bench's own tests and the study script's check, and ends with `N passed, N failed`. A failing case that is listed as a `miss:` row in signoff/pending is counted but does not fail the run.
