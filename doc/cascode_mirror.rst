@@ -193,15 +193,16 @@ um.
 Results
 =======
 
-The schematic-level figures come from
-``python3 study/cascode_mirror/sweep.py regulated``, which includes the three
-schematics and gives the worst copy error of both outputs at 1 uA and 8 uA.
-The extracted figure is from the project's sign-off run of the extracted
-cells, ``signoff run signoff/prims.toml``, which uses benches/mirror.sp.
+The schematic-level figures come from the project's mirror bench
+(benches/mirror.sp) run on the three schematics with
+``signoff sim signoff/prims.toml mirror --schematic``, which gives the worst
+copy error of both outputs at 1 uA and 8 uA at each corner. The extracted
+figure is from the project's sign-off run of the extracted cells,
+``signoff run signoff/prims.toml``, with the same bench.
 
 .. list-table:: Copy error in %, schematic level
    :header-rows: 1
-   :widths: 20 11 11 11 11 11 11 14
+   :widths: 20 12 12 12 12 12 12
 
    * - cell
      - tt_27
@@ -210,7 +211,6 @@ cells, ``signoff run signoff/prims.toml``, which uses benches/mirror.sp.
      - sf_125
      - fs_m25
      - worst
-     - at
    * - nmirror_large
      - 0.009
      - 0.005
@@ -218,7 +218,6 @@ cells, ``signoff run signoff/prims.toml``, which uses benches/mirror.sp.
      - 0.029
      - 0.009
      - 0.083
-     - ff_125, 8 uA
    * - nmirror_small
      - 0.010
      - 0.006
@@ -226,7 +225,6 @@ cells, ``signoff run signoff/prims.toml``, which uses benches/mirror.sp.
      - 0.021
      - 0.008
      - 0.063
-     - ff_125, 1 uA
    * - pmirror
      - 0.052
      - 0.036
@@ -234,7 +232,6 @@ cells, ``signoff run signoff/prims.toml``, which uses benches/mirror.sp.
      - 0.087
      - 0.038
      - 0.103
-     - ff_125, 8 uA
 
 The extracted cells measure worst 0.100 % at ff_125 from
 ``signoff run signoff/prims.toml`` against the limit of 0.2 %. The worst
@@ -366,9 +363,6 @@ ngspice runs at a time. Other work shared the machine, so they vary.
    * - ideal
      - 5 (28 circuits, 181 gate voltages)
      - 4 s to 6 s
-   * - regulated
-     - 5
-     - 2 s
    * - step
      - 3
      - 4 s to 7 s

@@ -419,28 +419,6 @@ def cell_bench(corner, title, control=None):
     return lines, circuits
 
 
-def regulated_study(mode):
-    started = time.monotonic()
-    decks = []
-    for corner in CORNERS:
-        lines, circuits = cell_bench(corner, "regulated test cells")
-        vectors = [name for circuit in circuits for name in circuit.outputs]
-        decks.append(Deck(corner[0], corner[0], lines, operating_points(vectors)))
-    results = run_all(mode, decks)
-
-    rows = []
-    for circuit in circuits:
-        error = {name: {current: copy_error(circuit, data[f"op{current}"], current) for current in CURRENTS}
-                 for (name, _, _), data in zip(CORNERS, results)}
-        worst, corner, current = worst_of(error)
-        rows.append([circuit.key[0]] + [percent(max(error[name].values())) for name, _, _ in CORNERS]
-                    + [percent(worst), f"{corner} {current} uA"])
-    lines = ["regulated cascode mirror test cells at schematic level",
-             "errors in %, worst of both outputs at 1 uA and 8 uA per corner", ""]
-    lines += table(["cell"] + [name for name, _, _ in CORNERS] + ["worst", "at"], rows)
-    publish(mode, lines, started)
-
-
 def settling(wave, first, last, before):
     final = wave[last]
     band = LIMIT / 100 * abs(final)
@@ -538,7 +516,6 @@ MODES = {
     "tracking": plain_study,
     "selfbiased": selfbiased_study,
     "ideal": ideal_study,
-    "regulated": regulated_study,
     "step": step_study,
     "check": check_study,
 }
