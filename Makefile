@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := nmirror_large nmirror_small pmirror device_limits
+CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall
 GDS := $(CELLS:%=build/gds/%.gds)
 LIB := $(wildcard lib/*.tcl)
 CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))

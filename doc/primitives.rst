@@ -30,7 +30,7 @@ starting with a source at the left. The gates are tied by a poly strap above the
        Metal1 endcap (Cnt.c, V1.c1)
    * - ``l``
      - channel length
-     - at least 0.13 um (Gat.a1, Gat.a2), and it must split into equal segments on the grid
+     - at least 0.13 um (Gat.a1, Gat.a2), and it must split into at most 16 equal segments on the grid
    * - ``nf``
      - number of fingers
      - 1 or more
@@ -38,8 +38,11 @@ starting with a source at the left. The gates are tied by a poly strap above the
      - lower left corner of the diffusion
      - on the grid
 
-A channel longer than 10 um is drawn as the smallest number of equal series segments
-of at most 10 um, with uncontacted diffusion between them. The kit's models are fitted
+A channel longer than 10 um is drawn as equal series segments of at most 10 um, with
+uncontacted diffusion between them. The count is the smallest one from ceil(l / 10 um)
+up that puts every segment on the 5 nm grid (12.825 um takes 3, 23.87 um takes 7), and
+a length that no count up to 16 splits is rejected (10.015 um, a prime number of grid
+steps, or anything over 160 um). The kit's models are fitted
 up to 10 um and are quasi-static, so the segments keep each device inside that range
 and show the channel's delay in simulation. The schematic must hold the same segments.
 
@@ -70,10 +73,15 @@ whole box with 0.24 um beyond the ring (NW.e).
    * - ``width``
      - width of the ring's diffusion, default 0.30 um
      - at least one contact row, 0.30 um (Cnt.a, Cnt.c)
+   * - ``straps``
+     - lower edges of tie straps across the hole, in increasing order, default none
+     - every part of the hole between straps at least 0.62 um high (NW.a)
 
 The side contact rows stop one contact space short of the corners, so that the cut
-arrays of two sides never meet. The proc returns the four Metal1 ``rails`` and the
-``outer`` and ``inner`` boxes.
+arrays of two sides never meet. A strap is a contacted tie of the ring's width and kind
+that runs from the left side to the right side with its own Metal1 bar, so the ring
+becomes a ladder. The proc returns the four Metal1 ``rails``, the Metal1 bars of the
+``straps`` and the ``outer`` and ``inner`` boxes.
 
 cascode_mirror
 ==============
@@ -99,6 +107,10 @@ gives the circuit and the reason for the regulation.
      - ``{w l nf}`` of the bias tap, whose length must equal the mirror's
 
 The mirror devices of the group sit in a guard ring of their own type, and the loads
-and bias device in a second ring above. The proc returns the pins ``IN``, ``OUT1`` to
+and bias device in a second ring above. Every point of every active area must lie
+within 20 um of a tie of its ring (LU.a for n-well ties, LU.b for substrate ties), so
+the rows are placed from the bottom and a tie strap goes in below a row whenever that
+row would leave some of the active farther from the ties below and above. A row is
+then at most 38.02 um high, and a wider ``w`` is rejected with the rule's name. The proc returns the pins ``IN``, ``OUT1`` to
 ``OUTN`` (on Metal4), ``VSS`` and ``VDD`` (the Metal1 rails of the two rings), the
 ``rings`` and the ``bbox``.

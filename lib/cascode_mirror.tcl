@@ -34,6 +34,17 @@ namespace eval kurfold {
         foreach part {load} {
             dict set checked $part [device_check [dict merge [dict get $params $part] [list type $other]]]
         }
+        variable tie_above
+        variable strap_under
+        foreach part {mirror cascode amp tap load} {
+            set kind [expr {$part eq "load" ? $other : $type}]
+            set widest [expr {2 * [tie_reach $kind] - $strap_under - $tie_above}]
+            set w [dict get $checked $part w]
+            if {$w > $widest} {
+                set rule [expr {$kind eq "p" ? "latchup_tie" : "latchup_substrate"}]
+                error "kurfold: $part w [expr {$w / 1000.0}] um is wider than [expr {$widest / 1000.0}] um, the widest row that tie straps keep within [expr {[rules::rule $rule] / 1000.0}] um of a tie ([rules::rulename $rule])"
+            }
+        }
         if {[dict get $checked tap l] != [dict get $checked mirror l]} {
             error "kurfold: tap l must equal mirror l, so that the tap copies the reference"
         }
@@ -91,6 +102,9 @@ namespace eval kurfold {
         set y0 [dict get $c y]
         set clear 600
         set gate_stack 1100
+        variable tie_above
+        variable strap_over
+        variable strap_under
         set left [expr {$x0 - $gate_stack - 150 - $clear}]
         set right 0
         foreach row [concat $main $complement] {
@@ -110,19 +124,39 @@ namespace eval kurfold {
         foreach group [list [list $type $main $rail] [list $other $complement $otherrail]] {
             lassign $group gtype rows supply
             set bottom [expr {$y - 480 - $clear}]
+            set reach [tie_reach $gtype]
+
+            # A strap goes in below a row when that row would leave active out of reach
+            set lower $bottom
+            set spans {}
+            set straps {}
+            set previous ""
             foreach row $rows {
                 lassign $row name part nf source drain gate
                 set dev [dict get $c $part]
+                set w [dict get $dev w]
+                set span [list $y [expr {$y + $w}]]
+                set upper [expr {$y + $w + $tie_above}]
+                if {$previous ne "" && [farthest [concat $spans [list $span]] $lower $upper] > $reach} {
+                    set strap [expr {$previous + $strap_over}]
+                    lappend straps $strap
+                    set lower [expr {$strap + 300}]
+                    set y [expr {$lower + $strap_under}]
+                    set span [list $y [expr {$y + $w}]]
+                    set spans {}
+                }
+                lappend spans $span
                 dict set dev nf $nf
                 dict set dev x $x0
                 dict set dev y $y
                 set drawn [device_draw $dev]
                 lappend stubs {*}[device_exits $drawn $source $drain $gate $supply $left $exit]
-                set y [expr {$y + [dict get $dev w] + 960 + 500}]
+                set previous [expr {$y + $w}]
+                set y [expr {$y + $w + 960 + 500}]
             }
             set top [expr {$y - 500 - 480 + $clear}]
             set ring [guard_ring_draw [dict create type [expr {$gtype eq "n" ? "p" : "n"}] \
-                x1 $left y1 $bottom x2 $hole_right y2 $top width 300]]
+                x1 $left y1 $bottom x2 $hole_right y2 $top width 300 straps $straps]]
             lappend rings $supply $ring
             # Supplies run to the ring's left rail
             foreach stub $stubs {
@@ -184,6 +218,36 @@ namespace eval kurfold {
         dict set pins nets $nets
         dict set pins rings [list [dict get [lindex $rings 1] outer] [dict get [lindex $rings 3] outer]]
         return $pins
+    }
+
+    # Distances in nm between a row's active and the ties next to it. The straps keep 400 nm
+    # from the metal of the rows on both sides.
+    variable tie_above 1080  ;# active top to the ring above the last row
+    variable strap_over 880  ;# active top to a strap above the row
+    variable strap_under 900 ;# strap top to the active of the next row
+
+    # Latch-up distance for the active of a group: n-well ties for PMOS, substrate ties for NMOS
+    proc tie_reach {type} {
+        return [rules::rule [expr {$type eq "p" ? "latchup_tie" : "latchup_substrate"}]]
+    }
+
+    # Largest distance from any point of the active spans {bottom top} to the nearer of the
+    # ties at lower and upper. The straps run the whole width of the hole, so it is vertical.
+    proc farthest {spans lower upper} {
+        set middle [expr {($lower + $upper) / 2.0}]
+        set worst 0
+        foreach span $spans {
+            lassign $span bottom top
+            if {$top <= $middle} {
+                set distance [expr {$top - $lower}]
+            } elseif {$bottom >= $middle} {
+                set distance [expr {$upper - $bottom}]
+            } else {
+                set distance [expr {$middle - $lower}]
+            }
+            set worst [expr {max($worst, $distance)}]
+        }
+        return $worst
     }
 
     # Width of a device row in nm, the same sum device_draw makes

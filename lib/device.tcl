@@ -32,6 +32,8 @@ namespace eval kurfold {
         return [expr {int(ceil($width / 5.0)) * 5}]
     }
 
+    variable most_segments 16
+
     proc device_check {params} {
         require_keys device $params {type w l nf x y}
         foreach key {type w l} {
@@ -61,11 +63,24 @@ namespace eval kurfold {
             error "kurfold: nf '$nf' must be a whole number of fingers, 1 or more"
         }
 
-        # Channels beyond the models' fitted length become equal series segments
+        # Channels beyond the models' fitted length become equal series segments, as few as the
+        # grid allows: 12.825 um needs 3, 23.87 um needs 7
+        variable most_segments
         set longest [rules::rule model_length]
-        set segments [expr {($l + $longest - 1) / $longest}]
-        if {$l % $segments != 0 || ($l / $segments) % [rules::rule grid] != 0} {
-            error "kurfold: l [expr {$l / 1000.0}] um does not split into $segments equal segments on the [rules::rule grid] nm grid ([rules::rulename grid])"
+        set grid [rules::rule grid]
+        set fewest [expr {($l + $longest - 1) / $longest}]
+        set segments 0
+        for {set count $fewest} {$count <= $most_segments} {incr count} {
+            if {$l % ($count * $grid) == 0} {
+                set segments $count
+                break
+            }
+        }
+        if {$fewest > $most_segments} {
+            error "kurfold: l [expr {$l / 1000.0}] um needs more than $most_segments segments of at most [expr {$longest / 1000.0}] um ([rules::rulename model_length])"
+        }
+        if {$segments == 0} {
+            error "kurfold: l [expr {$l / 1000.0}] um does not split into $fewest to $most_segments equal segments on the $grid nm grid ([rules::rulename grid])"
         }
         return [dict create type $type w $w l $l nf $nf x $x y $y \
             segments $segments seglength [expr {$l / $segments}]]

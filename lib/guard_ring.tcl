@@ -2,7 +2,7 @@ namespace eval kurfold {
     namespace export guard_ring guard_ring_check
 
     proc guard_ring_check {params} {
-        require_keys guard_ring $params {type box width}
+        require_keys guard_ring $params {type box width straps}
         foreach key {type box} {
             if {![dict exists $params $key]} {
                 error "kurfold: guard_ring needs parameter '$key'"
@@ -31,7 +31,29 @@ namespace eval kurfold {
         if {$x2 - $x1 < $hole || $y2 - $y1 < $hole} {
             error "kurfold: box [join $box { }] is narrower than [expr {$hole / 1000.0}] um ([rules::rulename nwell_width])"
         }
-        return [dict create type $type x1 $x1 y1 $y1 x2 $x2 y2 $y2 width $width]
+        set straps {}
+        if {[dict exists $params straps]} {
+            foreach value [dict get $params straps] {
+                lappend straps [to_nm straps $value]
+            }
+        }
+        strap_check $straps $y1 $y2 $width
+        return [dict create type $type x1 $x1 y1 $y1 x2 $x2 y2 $y2 width $width straps $straps]
+    }
+
+    # Every part of the hole that the straps leave must still be a legal hole
+    proc strap_check {straps y1 y2 width} {
+        set hole [rules::rule nwell_width]
+        set below $y1
+        foreach strap $straps {
+            if {$strap - $below < $hole} {
+                error "kurfold: strap at [expr {$strap / 1000.0}] um leaves less than [expr {$hole / 1000.0}] um of hole below it ([rules::rulename nwell_width])"
+            }
+            set below [expr {$strap + $width}]
+        }
+        if {[llength $straps] > 0 && $y2 - $below < $hole} {
+            error "kurfold: strap at [expr {[lindex $straps end] / 1000.0}] um leaves less than [expr {$hole / 1000.0}] um of hole above it ([rules::rulename nwell_width])"
+        }
     }
 
     # The box is the hole: the ring's diffusion starts at its edge
@@ -93,7 +115,23 @@ namespace eval kurfold {
             paint m1 {*}$rect
             lappend rails $rect
         }
-        return [dict create type $type rails $rails outer [list $ox1 $oy1 $ox2 $oy2] \
+
+        # TIE STRAPS
+        # A strap crosses the hole and joins both side rails, so the ring becomes a ladder.
+        # Its contact row stops a contact space short of the side rows, as at the corners.
+        set bars {}
+        if {[dict exists $r straps]} {
+            foreach strap [dict get $r straps] {
+                set top [expr {$strap + $width}]
+                paint $diff $x1 $strap $x2 $top
+                paint $diffcont [expr {$x1 + $space}] [expr {$strap + $inset}] \
+                    [expr {$x2 - $space}] [expr {$strap + $inset + $cont}]
+                set rect [list [expr {$x1 - $mi}] [expr {$strap + $mi}] [expr {$x2 + $mi}] [expr {$top - $mi}]]
+                paint m1 {*}$rect
+                lappend bars $rect
+            }
+        }
+        return [dict create type $type rails $rails straps $bars outer [list $ox1 $oy1 $ox2 $oy2] \
             inner [list $x1 $y1 $x2 $y2]]
     }
 }

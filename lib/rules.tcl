@@ -41,6 +41,7 @@ namespace eval kurfold::rules {
         psd_space_ngate {300   pSD.j}
         psd_enc_pgate   {300   pSD.i}
         latchup_tie     {20000 LU.a}
+        latchup_substrate {20000 LU.b}
     }
 
     # Not a layout rule: the kit's MOS models are fitted up to this length.

@@ -87,8 +87,27 @@ test device.nf_garbled {finger count that is not a number} -body {
 test device.segment_inside {10.01 um splits into two 5.005 um segments} -body {
     drawn {kurfold::device {type n w 1 l 10.01}}
 } -result drawn
-test device.segment_past {10.005 um would need 5.0025 um segments, off the grid} -body {
-    rejected {kurfold::device {type n w 1 l 10.005}} "*does not split into 2 equal segments*"
+test device.segment_odd {10.005 um cannot halve on the grid, so it takes three 3.335 um segments} -body {
+    lassign [attempt {kurfold::device {type n w 1 l 10.005}}] message
+    list $message [dict get [kurfold::device_check {type n w 1 l 10.005}] segments]
+} -result {{} 3}
+test device.segment_three {12.825 um splits into three 4.275 um segments} -body {
+    lassign [attempt {set ::drawn [kurfold::device {type n w 1 l 12.825}]}] message
+    list $message [dict get $::drawn segments] [dict get $::drawn seglength]
+} -result {{} 3 4275}
+test device.segment_seven {23.87 um first splits evenly at seven 3.41 um segments} -body {
+    lassign [attempt {set ::drawn [kurfold::device {type p w 1 l 23.87}]}] message
+    list $message [dict get $::drawn segments] [dict get $::drawn seglength]
+} -result {{} 7 3410}
+test device.segment_prime {10.015 um is 2003 grid steps, a prime, so no count up to 16 splits it} -body {
+    rejected {kurfold::device {type n w 1 l 10.015}} "*l 10.015 um does not split into 2 to 16 equal segments on the 5 nm grid (Grid)*"
+} -result rejected
+test device.segment_most {160 um is sixteen 10 um segments, the most drawn} -body {
+    lassign [attempt {set ::drawn [kurfold::device {type n w 1 l 160}]}] message
+    list $message [dict get $::drawn segments]
+} -result {{} 16}
+test device.segment_beyond {160.005 um would need seventeen segments} -body {
+    rejected {kurfold::device {type n w 1 l 160.005}} "*needs more than 16 segments of at most 10.0 um*"
 } -result rejected
 test device.type_past {a kind the library does not draw} -body {
     rejected {kurfold::device {type x w 1 l 1}} "*type 'x'*"
@@ -163,6 +182,33 @@ test guard_ring.type_past {no such ring} -body {
     rejected {kurfold::guard_ring {type x box {0 0 2 2}}} "*type 'x'*"
 } -result rejected
 
+test guard_ring.strap_inside {a strap that leaves exactly an n-well width of hole on both sides} -body {
+    drawn {kurfold::guard_ring {type p box {0 0 4 1.54} straps {0.62}}}
+} -result drawn
+test guard_ring.strap_past {a strap 5 nm too low} -body {
+    rejected {kurfold::guard_ring {type p box {0 0 4 1.54} straps {0.615}}} "*strap at 0.615 um leaves less than 0.62 um*NW.a*"
+} -result rejected
+test guard_ring.strap_top_past {a strap 5 nm too high} -body {
+    rejected {kurfold::guard_ring {type n box {0 0 4 1.54} straps {0.625}}} "*strap at 0.625 um*NW.a*"
+} -result rejected
+test guard_ring.strap_garbled {a strap position that is not a number} -body {
+    rejected {kurfold::guard_ring {type p box {0 0 4 4} straps {one}}} "*straps 'one' is not a number*"
+} -result rejected
+
+# Farthest active from the ties below and above, which places the straps of a mirror
+test cascode_mirror.farthest_low {a span near the lower tie is measured from it} -body {
+    kurfold::farthest {{1000 3000}} 0 10000
+} -result 3000
+test cascode_mirror.farthest_high {a span near the upper tie is measured from it} -body {
+    kurfold::farthest {{7000 9500}} 0 10000
+} -result 3000
+test cascode_mirror.farthest_order {the worse of two unequal spans wins in either order} -body {
+    list [kurfold::farthest {{1000 2000} {6000 9000}} 0 10000] [kurfold::farthest {{6000 9000} {1000 2000}} 0 10000]
+} -result {4000 4000}
+test cascode_mirror.farthest_middle {a span across the middle is half the gap from each tie} -body {
+    kurfold::farthest {{4000 6000}} 0 10000
+} -result 5000.0
+
 # CASCODE MIRROR
 set small {type n outputs {1} mirror {w 1 l 1} cascode {w 1 l 0.5} amp {w 1 l 1} load {w 1 l 1} tap {w 0.5 l 1}}
 
@@ -180,6 +226,15 @@ test cascode_mirror.tap_length_past {a tap longer than the mirror devices} -body
 } -result rejected
 test cascode_mirror.load_past {a load below the smallest finger, checked before anything is drawn} -body {
     rejected [list kurfold::cascode_mirror [dict replace $small load {w 0.335 l 1}]] "*w 0.335 um*"
+} -result rejected
+test cascode_mirror.lu_inside {the widest NMOS row that straps keep within 20 um of a substrate tie} -body {
+    drawn [list kurfold::cascode_mirror [dict replace $small mirror {w 38.02 l 1} tap {w 0.5 l 1}]]
+} -result drawn
+test cascode_mirror.lu_past {an NMOS row 5 nm wider} -body {
+    rejected [list kurfold::cascode_mirror [dict replace $small mirror {w 38.025 l 1}]] "*mirror w 38.025 um is wider than 38.02 um*20.0 um of a tie (LU.b)*"
+} -result rejected
+test cascode_mirror.lu_load_past {a PMOS load row 5 nm too wide, held to the n-well tie rule} -body {
+    rejected [list kurfold::cascode_mirror [dict replace $small load {w 38.025 l 1}]] "*load w 38.025 um*(LU.a)*"
 } -result rejected
 test cascode_mirror.type_past {no such mirror} -body {
     rejected [list kurfold::cascode_mirror [dict replace $small type q]] "*type 'q'*"

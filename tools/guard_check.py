@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -16,10 +18,31 @@ GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, the first record of every GDS
 
 NMOS_REASON = "not inside a closed p+ substrate ring that holds no n-well"
 PMOS_REASON = "not inside a closed n-well tie ring that holds no nmos gate"
+FAR_REASON = "{area:.4f} um2 more than {limit:.3f} um from a tie of its ring"
+
+RULES = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "lib", "rules.tcl"))
+LATCHUP_VALUE = re.compile(r"\s*\{\s*([1-9][0-9]*)\s+[\w.]+\s*\}\s*")  # nm, rule name
 
 
 class ReadError(Exception):
     pass
+
+
+# RULES
+def latchup_distance(path, name):
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise ReadError(f"cannot read rules file {path}: {error.strerror}") from error
+
+    entries = re.findall(rf"^[ \t]*{name}\b(.*)$", text, re.MULTILINE)
+    if len(entries) != 1:
+        raise ReadError(f"expected one {name} entry in {path}, found {len(entries)}")
+    value = LATCHUP_VALUE.fullmatch(entries[0])
+    if value is None:
+        raise ReadError(f"cannot parse {name} entry in {path}: {name}{entries[0]}")
+    return int(value.group(1))
 
 
 # LAYOUT INPUT
@@ -104,13 +127,40 @@ def enclosed(gate, holes):
     return any((gate_region - hole).is_empty() for hole in holes)
 
 
-def position(gate, dbu):
-    box = gate.bbox()
+def position(shape, dbu):
+    box = shape.bbox()
     return ((box.left + box.right) * dbu / 2, (box.bottom + box.top) * dbu / 2)
 
 
+# LATCH-UP REACH
+def disc(radius):
+    # Corners are rounded towards the centre, so the polygon stays inside the circle. The reach is
+    # exact along the axes and less than three database units short elsewhere, which can only add failures.
+    quarter = math.ceil(math.pi / 4 / math.acos(1 - 1 / radius))
+    corners = []
+    for step in range(quarter):
+        angle = math.pi / 2 * step / quarter
+        corners.append((int(radius * math.cos(angle)), int(radius * math.sin(angle))))
+
+    points = []
+    for _ in range(4):
+        points += [db.Point(x, y) for x, y in corners]
+        corners = [(-y, x) for x, y in corners]
+    return db.Polygon(points)
+
+
+def reach(ties, radius):
+    pieces = ties.decompose_convex_to_region()
+    # Without this, minkowski_sum merges the pieces back into rings with holes first,
+    # which gives the same result more than ten times slower.
+    pieces.merged_semantics = False
+    grown = pieces.minkowski_sum(disc(radius))
+    grown.merge()
+    return grown
+
+
 # CHECK
-def check(layout, cell):
+def check(layout, cell, substrate, well):
     activ = flat_region(layout, cell, ACTIV)
     poly = flat_region(layout, cell, GATPOLY)
     contacts = flat_region(layout, cell, CONT)
@@ -128,28 +178,55 @@ def check(layout, cell):
     p_holes = [hole for hole in closed_rings(p_ties, contacts) if (nwell & hole).is_empty()]
     n_holes = [hole for hole in closed_rings(n_ties, contacts) if nmos.overlapping(hole).is_empty()]
 
+    n_actives = (activ - nwell - psd).interacting(nmos)
+    p_actives = (activ & psd & nwell).interacting(pmos)
+
+    # Ties are grown once for the whole cell rather than ring by ring. An active is measured only when
+    # its gates sit in a closed ring, and every tie outside that ring is farther away than the ring
+    # itself, so the nearest tie always belongs to the ring.
+    area_unit = layout.dbu * layout.dbu
+
     failures = []
-    for kind, region, holes, reason in (
-        ("nmos", nmos, p_holes, NMOS_REASON),
-        ("pmos", pmos, n_holes, PMOS_REASON),
+    for kind, gates, holes, reason, actives, ties, distance in (
+        ("nmos", nmos, p_holes, NMOS_REASON, n_actives, p_ties, substrate),
+        ("pmos", pmos, n_holes, PMOS_REASON, p_actives, n_ties, well),
     ):
-        for gate in region.each():
+        radius = math.floor(distance / 1000 / layout.dbu + 1e-9)
+        limit = radius * layout.dbu
+        unenclosed = db.Region()
+        for gate in gates.each():
             if not enclosed(gate, holes):
-                failures.append((kind, position(gate, layout.dbu), reason))
+                failures.append((kind, "gate", position(gate, layout.dbu), reason))
+                unenclosed.insert(gate)
+
+        # The kit's LU.b check flags only N+ active shapes that do not touch the grown ptap region,
+        # so a shape that is partly out of reach passes there. Here the part left over after
+        # subtracting the grown ties is reported.
+        far = actives.not_interacting(unenclosed) - reach(ties, radius)
+        for piece in far.each():
+            far_reason = FAR_REASON.format(area=piece.area() * area_unit, limit=limit)
+            failures.append((kind, "active", position(piece, layout.dbu), far_reason))
     failures.sort()
     return nmos.count(), pmos.count(), failures
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check that every MOS gate sits in its own closed guard ring.")
+    parser = argparse.ArgumentParser(
+        description="Check that every MOS gate sits in its own closed guard ring, within latch-up distance of its ties."
+    )
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="top cell to check (default: the single top cell)")
+    parser.add_argument(
+        "--rules", default=RULES, help=f"rules file with the latchup_substrate and latchup_tie entries (default: {RULES})"
+    )
     args = parser.parse_args()
 
     try:
+        substrate = latchup_distance(args.rules, "latchup_substrate")
+        well = latchup_distance(args.rules, "latchup_tie")
         layout = load_layout(args.gds)
         cell = pick_cell(layout, args.gds, args.cell)
-        nmos_count, pmos_count, failures = check(layout, cell)
+        nmos_count, pmos_count, failures = check(layout, cell, substrate, well)
     except ReadError as error:
         print(f"guard_check: {error}", file=sys.stderr)
         return 2
@@ -161,8 +238,8 @@ def main():
         print(f"guard_check: no MOS gates (GatPoly over Activ) in cell {cell.name} of {args.gds}", file=sys.stderr)
         return 2
 
-    for kind, (x, y), reason in failures:
-        print(f"FAIL {kind} gate at ({x:.3f}, {y:.3f}): {reason}")
+    for kind, part, (x, y), reason in failures:
+        print(f"FAIL {kind} {part} at ({x:.3f}, {y:.3f}): {reason}")
     print(f"guard_check {cell.name}: {nmos_count} nmos, {pmos_count} pmos gates, {len(failures)} failures")
     print("FAIL" if failures else "PASS")
     return 1 if failures else 0

@@ -82,7 +82,7 @@ class Sheet:
             self.box(PSD, x - margin, y - margin, right + margin, top + margin, cell)
 
     # RINGS
-    def ring(self, kind, left, bottom, right, top, gap=False, contact_sides="lrbt", cell=None):
+    def ring(self, kind, left, bottom, right, top, gap=False, contact_sides="lrbt", cell=None, rungs=()):
         width = RING_WIDTH
         sides = {
             "l": [(left, bottom, left + width, top)],
@@ -96,15 +96,19 @@ class Sheet:
                 (left + width, top - width, middle - RING_GAP / 2, top),
                 (middle + RING_GAP / 2, top - width, right - width, top),
             ]
+        sides["rungs"] = [(x - width / 2, bottom + width, x + width / 2, top - width) for x in rungs]
 
         for side, strips in sides.items():
             for strip in strips:
-                self.box(ACTIV, *strip, cell)
-                if kind == "p":
-                    margin = PSD_RING_ENCLOSURE
-                    self.box(PSD, strip[0] - margin, strip[1] - margin, strip[2] + margin, strip[3] + margin, cell)
-                if side in contact_sides:
-                    self.contacts(*strip, cell)
+                self.tap(kind, *strip, contacted=side in contact_sides or side == "rungs", cell=cell)
+
+    def tap(self, kind, left, bottom, right, top, contacted=True, cell=None):
+        self.box(ACTIV, left, bottom, right, top, cell)
+        if kind == "p":
+            margin = PSD_RING_ENCLOSURE
+            self.box(PSD, left - margin, bottom - margin, right + margin, top + margin, cell)
+        if contacted:
+            self.contacts(left, bottom, right, top, cell)
 
     # GROUPS
     def nmos_group(self, x, y, fingers=2, ringed=True, gap=False, contact_sides="lrbt", cell=None):
@@ -229,6 +233,76 @@ def two_tops(path):
     beta = sheet.cell("beta")
     sheet.mos("n", 0.0, 0.0, cell=beta)
     sheet.write(path)
+
+
+# LATCH-UP DISTANCE
+def tie_ring_cell(path, name, kind, width, height, devices, rungs=()):
+    sheet = Sheet(name)
+    margin = WELL_ENCLOSURE if kind == "n" else 0.0
+    if kind == "n":
+        sheet.box(NWELL, 0.0, 0.0, width + 2 * margin, height + 2 * margin)
+    sheet.ring(kind, margin, margin, margin + width, margin + height, rungs=[margin + x for x in rungs])
+    device = "p" if kind == "n" else "n"
+    for x, y in devices:
+        sheet.mos(device, margin + x - activ_length(1) / 2, margin + y - GATE_WIDTH / 2, fingers=1)
+    sheet.write(path)
+
+
+def square_hole(path, name, kind, hole):
+    side = hole + 2 * RING_WIDTH
+    tie_ring_cell(path, name, kind, side, side, [(side / 2, side / 2)])
+
+
+def ladder(path, name, kind, rungs):
+    tie_ring_cell(path, name, kind, 90.6, 44.6, [(30.0, 22.3), (60.6, 22.3)], rungs)
+
+
+def nmos_tie_inside(path):
+    square_hole(path, "nmos_tie_inside", "p", 39.98)
+
+
+def nmos_tie_outside(path):
+    square_hole(path, "nmos_tie_outside", "p", 40.02)
+
+
+def pmos_tie_inside(path):
+    square_hole(path, "pmos_tie_inside", "n", 39.98)
+
+
+def pmos_tie_outside(path):
+    square_hole(path, "pmos_tie_outside", "n", 40.02)
+
+
+def tap_diagonal(path, name, offset):
+    sheet = Sheet(name)
+    sheet.ring("p", 0.0, 0.0, 90.6, 90.6)
+    sheet.tap("p", 20.0, 20.0, 21.0, 21.0)
+    sheet.mos("n", 21.0 + offset, 21.0 + offset, fingers=1)
+    sheet.write(path)
+
+
+def nmos_tap_diagonal_inside(path):
+    tap_diagonal(path, "nmos_tap_diagonal_inside", 13.2)
+
+
+def nmos_tap_diagonal_outside(path):
+    tap_diagonal(path, "nmos_tap_diagonal_outside", 14.15)
+
+
+def nmos_ladder(path):
+    ladder(path, "nmos_ladder", "p", [45.3])
+
+
+def nmos_ladder_no_rung(path):
+    ladder(path, "nmos_ladder_no_rung", "p", [])
+
+
+def pmos_ladder(path):
+    ladder(path, "pmos_ladder", "n", [45.3])
+
+
+def pmos_ladder_no_rung(path):
+    ladder(path, "pmos_ladder_no_rung", "n", [])
 
 
 def no_devices(path):

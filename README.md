@@ -28,9 +28,9 @@ CI runs `bash .ci/run`, which checks the tools, calls `make test`, prints signof
 
 | proc | draws |
 |---|---|
-| `kurfold::device` | one row of fingers of one type with shared diffusion, a contact column between fingers, a gate strap, a source bus on Metal1 and a drain bus on Metal2; channels longer than 10 um become equal series segments |
-| `kurfold::guard_ring` | a closed p+ substrate ring, or an n+ tie ring in its own n-well, around a given box |
-| `kurfold::cascode_mirror` | a regulated cascode mirror: the reference and N outputs, each with its mirror device, cascode and regulation amplifier, and the bias tap and bias device of the amplifiers' loads |
+| `kurfold::device` | one row of fingers of one type with shared diffusion, a contact column between fingers, a gate strap, a source bus on Metal1 and a drain bus on Metal2; channels longer than 10 um become equal series segments on the grid, at most 16 |
+| `kurfold::guard_ring` | a closed p+ substrate ring, or an n+ tie ring in its own n-well, around a given box, with tie straps across the hole where asked |
+| `kurfold::cascode_mirror` | a regulated cascode mirror: the reference and N outputs, each with its mirror device, cascode and regulation amplifier, and the bias tap and bias device of the amplifiers' loads, with tie straps between rows wherever active would be more than 20 um from a tie |
 
 The mirror array, the differential pair and the transmission gate are not built yet. The design rules that the generators use are held once in lib/rules.tcl, each beside its name in the kit's layout rules. doc/cascode_mirror.rst explains why the cascode mirror is regulated.
 
@@ -44,10 +44,13 @@ The `prims` configuration (signoff/prims.toml) signs off the test cells at five 
 | nmirror_small | NMOS cascode mirror 1:1:1, mirror devices 2/6 um, in a p+ ring |
 | pmirror | PMOS cascode mirror 1:1:1, mirror devices 10/10 um, in an n-well ring |
 | device_limits | the device and ring generators at their smallest drawable sizes, and a channel just past one segment |
+| pmirror_wide | PMOS cascode mirror 1:4:3:1, mirror fingers 6.735/9.2 um, rows up to 80 um wide |
+| pmirror_long | PMOS cascode mirror 1:3:3:2, mirror fingers 6.53/12.09 um in two segments |
+| nmirror_tall | NMOS cascode mirror 1:3:2:2, mirror fingers 5.2/8 um |
 
-Each cell's schematic in schematics/ is written apart from its layout. The mirror bench (benches/mirror.sp) prints `copy_error_pct`, the largest copy error of every output at 1 uA and 8 uA with the outputs held at 0.6 V. In `signoff run signoff/prims.toml` all four cells pass drc, lvs and pex, and the worst copy error of the extracted cells is 0.100 % at ff_125 against the 0.2 % limit.
+Each cell's schematic in schematics/ is written apart from its layout. Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`). The last three cells are parameter sets of a random draw that left active more than 20 um from its ties before the generator placed tie straps. They are held by drc, lvs, pex and the guard-ring check, and no bench measures them. The mirror bench (benches/mirror.sp) prints `copy_error_pct`, the largest copy error of every output of the first three cells at 1 uA and 8 uA with the outputs held at 0.6 V. In `signoff run signoff/prims.toml` all seven cells pass drc, lvs and pex, and the worst copy error of the extracted cells is 0.101 % at ff_125 against the 0.2 % limit.
 
-tools/guard_check.py checks that every NMOS gate lies inside a closed p+ ring that holds no n-well and every PMOS gate inside a closed n-well tie ring that holds no NMOS gate. `make check-guard` runs it on every built cell.
+tools/guard_check.py checks that every NMOS gate lies inside a closed p+ ring that holds no n-well and every PMOS gate inside a closed n-well tie ring that holds no NMOS gate. It also checks that every point of every device's active area lies within 20 um of a tie of its ring (LU.a, LU.b), which the kit's LU.b check does not do for an active shape that reaches the tie region only in part. `make check-guard` runs it on every built cell.
 
 ## Documents and study
 
