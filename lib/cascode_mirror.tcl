@@ -38,10 +38,10 @@ namespace eval kurfold {
         variable strap_under
         foreach part {mirror cascode amp tap load} {
             set kind [expr {$part eq "load" ? $other : $type}]
-            set widest [expr {2 * [tie_reach $kind] - $strap_under - $tie_above}]
+            set rule [tie_rule $kind]
+            set widest [expr {2 * [rules::rule $rule] - $strap_under - $tie_above}]
             set w [dict get $checked $part w]
             if {$w > $widest} {
-                set rule [expr {$kind eq "p" ? "latchup_tie" : "latchup_substrate"}]
                 error "kurfold: $part w [expr {$w / 1000.0}] um is wider than [expr {$widest / 1000.0}] um, the widest row that tie straps keep within [expr {[rules::rule $rule] / 1000.0}] um of a tie ([rules::rulename $rule])"
             }
         }
@@ -102,6 +102,7 @@ namespace eval kurfold {
         set y0 [dict get $c y]
         set clear 600
         set gate_stack 1100
+        set ring_width 300
         variable tie_above
         variable strap_over
         variable strap_under
@@ -120,11 +121,11 @@ namespace eval kurfold {
         set rings {}
         set pins {}
         set stubs {}
-        set y [expr {$y0 + 300 + $clear + 480}]
+        set y [expr {$y0 + $ring_width + $clear + 480}]
         foreach group [list [list $type $main $rail] [list $other $complement $otherrail]] {
             lassign $group gtype rows supply
             set bottom [expr {$y - 480 - $clear}]
-            set reach [tie_reach $gtype]
+            set reach [rules::rule [tie_rule $gtype]]
 
             # A strap goes in below a row when that row would leave active out of reach
             set lower $bottom
@@ -140,7 +141,7 @@ namespace eval kurfold {
                 if {$previous ne "" && [farthest [concat $spans [list $span]] $lower $upper] > $reach} {
                     set strap [expr {$previous + $strap_over}]
                     lappend straps $strap
-                    set lower [expr {$strap + 300}]
+                    set lower [expr {$strap + $ring_width}]
                     set y [expr {$lower + $strap_under}]
                     set span [list $y [expr {$y + $w}]]
                     set spans {}
@@ -156,7 +157,7 @@ namespace eval kurfold {
             }
             set top [expr {$y - 500 - 480 + $clear}]
             set ring [guard_ring_draw [dict create type [expr {$gtype eq "n" ? "p" : "n"}] \
-                x1 $left y1 $bottom x2 $hole_right y2 $top width 300 straps $straps]]
+                x1 $left y1 $bottom x2 $hole_right y2 $top width $ring_width straps $straps]]
             lappend rings $supply $ring
             # Supplies run to the ring's left rail
             foreach stub $stubs {
@@ -165,7 +166,7 @@ namespace eval kurfold {
                     paint m1 [expr {$left - 100}] $y1 $x2 $y2
                 }
             }
-            set y [expr {$top + 300 + 2000 + 300 + $clear + 480}]
+            set y [expr {$top + $ring_width + 2000 + $ring_width + $clear + 480}]
         }
 
         # TRUNKS
@@ -177,7 +178,7 @@ namespace eval kurfold {
             }
         }
         set nets [lsort -dictionary $nets]
-        set trunk_x [expr {$hole_right + 300 + 1000}]
+        set trunk_x [expr {$hole_right + $ring_width + 1000}]
         set trunks {}
         foreach net $nets {
             set ys {}
@@ -226,9 +227,9 @@ namespace eval kurfold {
     variable strap_over 880  ;# active top to a strap above the row
     variable strap_under 900 ;# strap top to the active of the next row
 
-    # Latch-up distance for the active of a group: n-well ties for PMOS, substrate ties for NMOS
-    proc tie_reach {type} {
-        return [rules::rule [expr {$type eq "p" ? "latchup_tie" : "latchup_substrate"}]]
+    # Latch-up rule for the active of a group: n-well ties for PMOS, substrate ties for NMOS
+    proc tie_rule {type} {
+        return [expr {$type eq "p" ? "latchup_tie" : "latchup_substrate"}]
     }
 
     # Largest distance from any point of the active spans {bottom top} to the nearer of the

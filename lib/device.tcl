@@ -69,15 +69,15 @@ namespace eval kurfold {
         set longest [rules::rule model_length]
         set grid [rules::rule grid]
         set fewest [expr {($l + $longest - 1) / $longest}]
+        if {$fewest > $most_segments} {
+            error "kurfold: l [expr {$l / 1000.0}] um needs more than $most_segments segments of at most [expr {$longest / 1000.0}] um ([rules::rulename model_length])"
+        }
         set segments 0
         for {set count $fewest} {$count <= $most_segments} {incr count} {
             if {$l % ($count * $grid) == 0} {
                 set segments $count
                 break
             }
-        }
-        if {$fewest > $most_segments} {
-            error "kurfold: l [expr {$l / 1000.0}] um needs more than $most_segments segments of at most [expr {$longest / 1000.0}] um ([rules::rulename model_length])"
         }
         if {$segments == 0} {
             error "kurfold: l [expr {$l / 1000.0}] um does not split into $fewest to $most_segments equal segments on the $grid nm grid ([rules::rulename grid])"

@@ -181,9 +181,6 @@ def check(layout, cell, substrate, well):
     n_actives = (activ - nwell - psd).interacting(nmos)
     p_actives = (activ & psd & nwell).interacting(pmos)
 
-    # Ties are grown once for the whole cell rather than ring by ring. An active is measured only when
-    # its gates sit in a closed ring, and every tie outside that ring is farther away than the ring
-    # itself, so the nearest tie always belongs to the ring.
     area_unit = layout.dbu * layout.dbu
 
     failures = []
@@ -201,7 +198,9 @@ def check(layout, cell, substrate, well):
 
         # The kit's LU.b check flags only N+ active shapes that do not touch the grown ptap region,
         # so a shape that is partly out of reach passes there. Here the part left over after
-        # subtracting the grown ties is reported.
+        # subtracting the grown ties is reported. Ties are grown once for the whole cell rather than
+        # ring by ring: an active is measured only when its gates sit in a closed ring, and every tie
+        # outside that ring is farther away than the ring itself.
         far = actives.not_interacting(unenclosed) - reach(ties, radius)
         for piece in far.each():
             far_reason = FAR_REASON.format(area=piece.area() * area_unit, limit=limit)
