@@ -3,19 +3,25 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
+SCHEMATICS := copier_p copier_n
+NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice)
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall
 GDS := $(CELLS:%=build/gds/%.gds)
 LIB := $(wildcard lib/*.tcl)
 CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 
-export PDK_ROOT PDK := ihp-sg13g2
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
 
-.PHONY: all layouts signoff check-guard test clean
+.PHONY: all layouts netlists sizes signoff check-guard test clean
 .DELETE_ON_ERROR:
 
-all: layouts signoff
+all: layouts netlists signoff
 
 layouts: $(GDS)
+
+netlists: $(NETLISTS)
 
 # Magic leaves its scratch files in the current folder, so every cell runs in its own
 build/gds/%.gds: cells/%.tcl cells/common.tcl $(LIB)
@@ -23,6 +29,17 @@ build/gds/%.gds: cells/%.tcl cells/common.tcl $(LIB)
 	cd build/run/$* && MAGIC_SCRIPT=$(CURDIR)/cells/$*.tcl GDS_DIR=$(CURDIR)/build/gds \
 		$(MAGIC) $(CURDIR)/tools/magic_batch.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s $@
+
+# xschem leaves a default size in the netlist when a tcleval fails, so every netlist is checked against the table
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sizing/sizes.tcl lib/sizes.tcl tools/netlist_check.py
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem $< > build/xschem/$*.out 2>&1 || { cat build/xschem/$*.out; exit 1; }
+	@test -s $@
+	@python3 tools/netlist_check.py $@ $* || { rm -f $@; exit 1; }
+
+# Regenerates the sizing table from ngspice operating points; the table is committed
+sizes:
+	tclsh sizing/size.tcl
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do \
@@ -35,7 +52,7 @@ check-guard: layouts
 	done; exit $$status
 
 # Every part runs even when an earlier one fails, so that CI shows all of them
-test: layouts
+test: layouts netlists
 	@status=0; \
 	bash tests/run || status=1; \
 	$(MAKE) --no-print-directory check-guard || status=1; \

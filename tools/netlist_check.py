@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+PORTS = ["VDD", "VSS", "IIN", "IOUT", "BIAS"] + [f"C{k}" for k in range(1, 8)]
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
+SIZED = {"Mref": ("copy", 2), "Mix": ("copy", 2), "Mpbs": ("unit", 2)}
+SIZED.update({f"Mc{k}": ("copy", 1) for k in range(1, 8)})
+TOLERANCE = 1e-6
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_table(path):
+    text = Path(path).read_text()
+    block = re.search(r"array set size \{\n(.*?)\n\s*\}", text, re.S)
+    if not block:
+        raise CheckError(f"{path}: no 'array set size' block")
+    table = {}
+    for line in block.group(1).splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise CheckError(f"{path}: unreadable line '{line.strip()}'")
+        table[fields[0]] = fields[1]
+    return table
+
+
+def size(table, form, device, key):
+    name = f"{form}.{device}.{key}"
+    if name not in table:
+        raise CheckError(f"sizing table has no {name}")
+    try:
+        return float(table[name])
+    except ValueError:
+        raise CheckError(f"sizing table value of {name} is not a number: {table[name]}")
+
+
+def metres(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
+    if not match:
+        raise CheckError(f"unreadable size '{text}'")
+    return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
+
+
+def read_netlist(path, form):
+    lines = Path(path).read_text().splitlines()
+    ports = None
+    devices = {}
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            if fields[1] != form:
+                raise CheckError(f"{path}: subckt {fields[1]}, expected {form}")
+            ports = fields[2:]
+        elif head in (".ends", ".end"):
+            continue
+        elif head.startswith("x"):
+            model = next((f for f in fields[1:] if f in MODELS), None)
+            if model is None:
+                raise CheckError(f"{path}: {fields[0]} is not a kit device: {line}")
+            params = dict(f.split("=", 1) for f in fields if "=" in f)
+            devices[fields[0][1:]] = (model, params)
+        else:
+            raise CheckError(f"{path}: element that is not a kit device: {line}")
+    if ports is None:
+        raise CheckError(f"{path}: no .subckt line")
+    if ports != PORTS:
+        raise CheckError(f"{path}: ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    return devices
+
+
+def check(netlist, form, table_path):
+    table = read_table(table_path)
+    devices = read_netlist(netlist, form)
+    failures = []
+    for name, (device, count) in SIZED.items():
+        segments = int(size(table, form, device, "segments"))
+        width = size(table, form, device, "w") * 1e-6
+        length = size(table, form, device, "l") / segments * 1e-6
+        names = [name] if segments == 1 else [f"{name}_s{k}" for k in range(1, segments + 1)]
+        for part in names:
+            if part not in devices:
+                failures.append(f"FAIL {part}: missing, the table asks for {segments} segment(s)")
+                continue
+            params = devices[part][1]
+            for key, expected in (("w", width), ("l", length)):
+                got = metres(params.get(key, "nan"))
+                if abs(got - expected) > TOLERANCE * expected:
+                    failures.append(f"FAIL {part}: {key} = {got * 1e6:.6g} um, table gives {expected * 1e6:.6g} um")
+            if params.get("m") != str(count) or params.get("ng", "1") != "1":
+                failures.append(f"FAIL {part}: m = {params.get('m')}, ng = {params.get('ng', '1')}, "
+                                f"expected {count} units of ng = 1")
+        extra = [d for d in devices if re.fullmatch(rf"{name}_s\d+", d) and d not in names]
+        failures += [f"FAIL {d}: segment that the table does not ask for" for d in extra]
+    return failures, len(devices)
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print("usage: netlist_check.py NETLIST FORM [SIZES]", file=sys.stderr)
+        return 2
+    netlist, form = argv[1], argv[2]
+    table = argv[3] if len(argv) == 4 else Path(__file__).resolve().parents[1] / "sizing" / "sizes.tcl"
+    try:
+        failures, count = check(netlist, form, table)
+    except (OSError, CheckError) as error:
+        print(f"ERROR {error}")
+        return 2
+    for line in failures:
+        print(line)
+    if failures:
+        return 1
+    print(f"netlist_check: {form} matches the sizing table ({count} devices)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

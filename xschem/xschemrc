@@ -1,0 +1,3 @@
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] .. lib sizes.tcl]
