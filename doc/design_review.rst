@@ -30,8 +30,12 @@ Review of the plan
        (about 2 pF), and the comparator copies are placed on a second line
        behind an isolation resistor with an RC of about 10 ns. The output
        stage idles at 11 uA and the comparator legs run at half scale.
-     - planned: folder8 step bench, settle_rise and settle_fall at all
-       corners, and the copier study at 125 C.
+     - Copier study (doc/copier_study.rst), step bench at fifteen corners
+       with both gate lines: copier_p settles in 115.9 ns rising and
+       166.9 ns falling at ss_125, copier_n in 230.5 ns and 244.6 ns at
+       ff_125. Neither meets 100 ns yet.
+
+       planned: folder8 step bench, settle_rise and settle_fall.
    * - DR-2
      - A keep-alive of 0.2 uA leaves the reference gm at zero input ten times
        below its full-scale value. The falling step then ends on a loop that
@@ -39,8 +43,13 @@ Review of the plan
      - high
      - The keep-alive is raised to 1 uA (gm ratio 3.3). Its removal from IX
        and its balance in the scaler legs are included in the budgets.
-     - planned: step bench, settle_fall at 125 C, and the loop phase margin
-       at IIN = 0 and 8 uA in the copier study.
+     - Copier study: the keep-alive of copier_p is the sense current, 2.27
+       to 2.40 uA at IIN = 0. The falling step at 125 C takes 166.9 ns
+       (ss_125). The loop gain of copier_p has at least 58.4 degrees of
+       phase margin at IIN = 0 and 53.9 degrees at 8 uA over the fifteen
+       corners.
+
+       planned: folder8 step bench, settle_fall at 125 C.
    * - DR-3
      - During a falling step the reference still sinks 8 uA. Node X drops to
        0 V within 1 ns and the amplifier pulls the gate line towards 0 V.
@@ -49,8 +58,13 @@ Review of the plan
      - high
      - A catch device sources current into X when X is more than 0.1 V below
        its set point.
-     - planned: step bench, settle_fall, and a copier study run that plots
-       V(X) on the falling edge.
+     - Copier study, V(X) on the falling step at fifteen corners. In
+       copier_n, where X falls, the catch holds X at 0.523 V or above and
+       never more than 0.1 V below its final value. In copier_p the same
+       case drives X up instead, to 0.99 to 1.06 V for 22 to 47 ns, and the
+       common-gate sense device carries the excess.
+
+       planned: folder8 step bench, settle_fall.
    * - DR-4
      - When the comparator nodes rise to VDD, all 28 scaler units enter
        triode. After a full-scale step the IY sum is still 2.1 uA off at
@@ -114,7 +128,15 @@ Review of the plan
        are about 100 um2, the comparator copies half of that at half current,
        and the PMOS quarter units about 7 um2. The margin of 3.4 sigma is
        stated.
-     - planned: folds bench, fold_point_mc with 40 samples.
+     - sizing/size.tcl sizes the copies and scaler units from the full
+       coefficient set, segment by segment, and predicts 4.26 sigma at fold 7
+       for copier_p. Its sigma agrees with 200-sample Monte Carlo runs within
+       2.2 % (PMOS 2/6 um) and 9.5 % (NMOS 2/25 um), tests/sizing.test. The
+       copier study's 200-sample Monte Carlo of the fold comparisons gives
+       only 0.31 sigma at fold 7, because the keep-alive is not made of
+       scaler units (doc/copier_study.rst). Open.
+
+       planned: folds bench, fold_point_mc with 40 samples.
    * - DR-10
      - A copy with L = 15 um lies beyond the fitted range of the models
        (L up to 10 um). The quasi-static model hides a channel delay of about
@@ -131,8 +153,9 @@ Review of the plan
        devices as two 8 um segments) passes lvs against a schematic that
        holds the segments.
 
-       planned: phase margin of the copier loop on the segmented netlist in
-       the copier study.
+       The copier study measures the loop gain on segmented netlists
+       (copier_n copies in three 7.5 um segments): at least 66.0 degrees of
+       phase margin at IIN = 8 uA and 80.5 degrees at IIN = 0.
    * - DR-11
      - With IREF = 0 the cascodes cut off the copies and the comparator nodes
        float, which leaves seven inverters near their trip point (about
@@ -161,15 +184,18 @@ Review of the plan
      - low
      - With the regulated drain match the IX error is 8 nA or less (a scan
        gave 4.4 nA over all corners), which brings the budget to 25 nA.
-     - planned: dc bench, transfer_error at all corners.
+     - Copier study, IX copy error over 0.2 to 8 uA at fifteen corners:
+       copier_p -26.0 to -5.4 nA at 0.6 V (14 of 15 corners ran), more than
+       the 8 nA of the budget. Open.
+
+       planned: dc bench, transfer_error at all corners.
 
 Second review of the plan
 =========================
 
-A second review of the plan found three more cases. They were found by
-reading the plan only, and nothing was simulated for them. The severities are
-our judgement. Each case is plausible on the numbers given and is held open
-until the part it concerns exists. None of these parts is built yet.
+A second review read the plan without simulation and found three more cases,
+and the plan was changed for each. The changed plan was then read once more
+with ngspice runs (third review, below).
 
 .. list-table::
    :header-rows: 1
@@ -183,48 +209,114 @@ until the part it concerns exists. None of these parts is built yet.
    * - DR-14
      - Node X has no 0.6 V reference that holds over the supply range. A
        VDD/2 divider gives 0.54 V at VDD = 1.08 V while the load holds IOUT
-       at 0.6 V. With the copy slope of 0.43 % per 10 mV, the 60 mV
-       difference costs about 206 nA at 8 uA and 125 C, against the 30 nA
-       transfer-error limit. A divider resistor that is 10 % off fails in
-       the same way, and a fixed 0.6 V fails with the transimpedance stage,
-       which holds IOUT at mid-supply.
+       at 0.6 V, and the 60 mV cost about 206 nA of copy error at 8 uA and
+       125 C. A divider resistor 10 % off fails in the same way, and a fixed
+       0.6 V fails beside the transimpedance stage, which holds IOUT at
+       mid-supply.
      - high
-     - The copier amplifier takes its set point from the IOUT pin through a
-       small RC filter. X then follows the real drain voltage of the copy at
-       any supply, resistor corner or load.
-     - planned: the copy-error runs of the copier study at VDD 1.08 V and
-       1.32 V, and the crossing runs outside CI. The copier is not built yet.
+     - The set point of X is the IOUT pin's voltage through an RC low-pass,
+       so X follows the real drain voltage of IX at any supply or load.
+     - Built in both copier forms (Rsp and Csp, and a slow loop that holds X
+       at the set point). Copier study: the IX error of copier_p at
+       VDD 1.08 V and 1.32 V is within 8 nA of its error at 1.2 V at every
+       corner that ran (worst -28.7 nA at 1.08 V, ff_125).
+
+       planned: crossing runs, and the dc bench at IOUT 0.45 V and 0.75 V.
    * - DR-15
-     - The isolation resistor (RC about 10 ns) does not keep the charge of
-       the comparator line off the copier. The comparator line adds about
-       2.8 pF behind an RC shorter than the slow time constant of the loop
-       (29 ns), and the output stage has to move it too. Solving both nodes
-       with the planned conductance gives about 72 ns. The approach from
-       200 nA to 20 nA then takes about 165 ns against the 100 ns limit
-       (about 120 ns with a 2 uA keep-alive).
+     - The isolation resistor of the comparator line does not isolate. The
+       line adds about 2.8 pF behind an RC shorter than the loop's slow time
+       constant, so the output stage moves it as well, and the falling step
+       needs about 165 ns against the 100 ns limit.
      - high
-     - The output stage and the keep-alive are sized for both lines together
-       (4.5 pF) with a smaller resistor. About 19 uA and 2 uA appear to fit
-       within the 70 uA supply limit. The supply and settling budgets are
-       redone before layout.
-     - planned: the falling step at 125 C in the copier study, with both
-       gate lines. The copier is not built yet.
+     - The output stage and the keep-alive are sized for the whole gate
+       load. The series resistor only keeps kick-back off the reference. The
+       third review showed the NMOS budget too tight, so the PMOS copier,
+       with a lighter line, became the first candidate.
+     - Copier study, both lines in the netlist (Rs, 3 kOhm, to the
+       comparator line): copier_p, 2.34 pF in all, falls in 166.9 ns at
+       ss_125, and copier_n, 12.1 pF, in 244.6 ns at ff_125. Open, listed
+       as miss:dr15_comparator_line_charge.
    * - DR-16
      - At VDD = 1.08 V no trip voltage of a plain inverter keeps fold 7
-       within 50 nA. The copy matches only with its drain near 0.6 V. A plain
-       inverter trips near VDD/2 (0.54 V), which shifts fold 7 by 72 nA to
-       206 nA. Moving the trip point to 0.6 V fails on the clamp, because
-       3.5 uA below 0.73 V costs at least 79 nA (158 nA at the input). A
-       cascode on the copy needs 0.75 V, which is above the clamp. At 1.2 V
-       there is room, and the locked corners can pass.
+       within 50 nA. The copy matches only with its drain at the set point,
+       and an inverter trips near VDD/2. Moving the trip point up runs into
+       the clamp, whose subthreshold current shifts fold 7 by at least
+       158 nA in input terms.
      - medium
-     - Each comparator node is resolved by a differential stage referred to
-       the set point of X. The same stage drives the clamp gate, and the
-       clamp is then off at the trip point.
-     - planned: the folder8 dc bench at VDD 1.08 V in the crossing runs, and
-       the bench of the comparator cell. The comparator is not built yet.
+     - The first inverter trips at the set point (a replica-set local supply
+       or a differential first stage referred to the set point), and the
+       clamp is driven from the comparator so that it is off at the trip
+       point.
+     - planned: the comparator bench at VDD 1.08 V and 1.32 V, and the
+       folder8 dc bench in the crossing runs. The comparator is not built
+       yet, listed as miss:dr16_comparator_trip_low_supply.
 
-Until the parts they concern are built and simulated, these three cases also
-stand as ``miss:`` rows in signoff/pending. The rows are named
-``miss:dr14_x_setpoint_supply``, ``miss:dr15_comparator_line_charge`` and
-``miss:dr16_comparator_trip_low_supply``.
+Third review of the plan
+========================
+
+One more reading of the changed plan, with short ngspice runs on the kit's
+models, found five cases. The fixes are in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - DR-17
+     - On the falling step comparator 1 leaves deep triode (its copy
+       demands 5 uA against a 1.5 uA leg) with only 0.5 uA of overdrive. An
+       NMOS copy of 50 um2 with 30 fF on its node needed 96 ns to 132 ns to
+       reach the set point after an ideal gate step. The line's fall to
+       fold 1 comes first, so the falling step cannot meet 100 ns.
+     - high
+     - The comparator path is counted in series with the line, with the
+       copy's own channel charge. The recovery scales with copy area per
+       unit of current, which favours the PMOS copier.
+     - planned: the comparator bench (recovery) and the folder8 step bench.
+       The copier study chose copier_p, whose copy unit is 24.5 um2
+       (3.5/7 um).
+   * - DR-18
+     - The scaler's diode sits at VDD - Vsg while the legs and the fold units
+       work at 0.6 V. With units of 1/7 um this moves fold 7 by 28 nA at
+       ff, 125 C and 1.2 V, and 44 nA at 1.32 V.
+     - high
+     - A slow loop holds the scaler reference drain at the set point of X.
+     - planned: the mirror array bench at the set point, the folder8 dc
+       bench and the crossing runs. The copier study's Monte Carlo bench
+       holds the scaler reference drain at 0.6 V with an ideal loop.
+   * - DR-19
+     - Fold k compares (k + 2) uA in input terms, so folds 5 to 7 sat at 3.8
+       to 3.0 sigma, and about one fixed seed in eight would fail the
+       40-sample row.
+     - high
+     - Each copy and leg is sized for at least 4 sigma at (k + 2) uA divided
+       by its scale, and every fold's margin is stated.
+     - sizing/size.tcl predicts 4.26 to 8.38 sigma for copier_p and 4.01 to
+       7.86 sigma for copier_n. The copier study's Monte Carlo gives 0.31 to
+       1.14 sigma for copier_p, because of the keep-alive spread. Open.
+   * - DR-20
+     - A differential first stage whose low level is its tail node leaves
+       seven first inverters conducting 5 uA to 7 uA each while the nodes
+       sit on their clamps, so the supply row fails at ff and 125 C.
+     - high
+     - The first inverter sees a full swing, and the supply is taken at zero
+       input as well as at full scale with every comparator's current
+       counted.
+     - Copier study, supply at IIN = 0 and 8 uA at fifteen corners with the
+       comparator branches counted at 21 uA and the unbuilt parts at the
+       plan's budget: copier_p 54.8 uA and 62.8 uA at worst (70 uA limit).
+
+       planned: comparator bench and folder8 dc bench.
+   * - DR-21
+     - The DC fold point from 10 nA steps is known only within 5 nA, and the
+       ramp lags by sqrt(4 * C * dV * S) in input terms because the copies
+       run at half scale. The two add past the 10 nA agreement limit.
+     - medium
+     - The dc bench refines each fold point in 1 nA steps, and the triangle
+       runs at 0.25 nA/us within 60 nA of each nominal fold point.
+     - planned: folder8 dc and triangle benches, and a test that compares
+       the lag at one ramp rate with the formula.

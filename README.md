@@ -2,7 +2,7 @@
 
 kurfold is a Tcl library of parameterised analog layout primitives for the low-voltage devices of IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos, 1.2 V). The primitives are Magic procs that paint diffusion, poly, contacts and metal on the kit's technology file. Each takes its parameters as a dict, checks them before drawing, and returns the position and layer of its pins.
 
-The library is proved by `folder8`, an 8-fold current-mode sawtooth folding amplifier (1 uA folds, 8 uA full scale) that is to be laid out whole and signed off after extraction at fifteen corners and in a 40-sample Monte Carlo. The folder, its encoder, the transimpedance stage and the IP views are not built yet. signoff/pending lists every part that is still open.
+The library is proved by `folder8`, an 8-fold current-mode sawtooth folding amplifier (1 uA folds, 8 uA full scale) that is to be laid out whole and signed off after extraction at fifteen corners and in a 40-sample Monte Carlo. The folder's current copier is drawn and studied at schematic level. The rest of the folder, its encoder, the transimpedance stage and the IP views are not built yet. signoff/pending lists every part that is still open.
 
 ## Tools
 
@@ -12,7 +12,8 @@ The library is proved by `folder8`, an 8-fold current-mode sawtooth folding ampl
 | netgen | LVS inside `signoff` |
 | ngspice 45, with `PDK=ihp-sg13g2` and the kit's .spiceinit | benches and the project's own tests |
 | KLayout, with the klayout Python module under `$PYTHON_EXE` | the kit's DRC deck inside `signoff`, and tools/guard_check.py |
-| xschem | the folder's schematics, once they are drawn |
+| xschem | the copier schematics (xschem/), netlisted with the kit's xschemrc by `make netlists` |
+| tclsh 8.6 with tcllib | the sizing script (`make sizes`) and its tests |
 | `signoff` | sign-off of every configuration in signoff/ |
 
 `signoff` is the project's sign-off command. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Every tool above is installed on the build machine, and none was replaced by another.
@@ -20,6 +21,8 @@ The library is proved by `folder8`, an 8-fold current-mode sawtooth folding ampl
 ## Set-up
 
     make          # builds every layout and netlist from source and runs sign-off on them
+    make netlists # netlists the xschem schematics into build/xschem and checks their sizes
+    make sizes    # runs the sizing script again and rewrites sizing/sizes.tcl (about 100 s)
     make test     # everything CI runs: the project's tests, the guard-ring check and sign-off
 
 CI runs `bash .ci/run`, which checks the tools, calls `make test`, prints signoff/pending and ends with the count of the project's own tests. GDS files are built into build/ and never committed.
@@ -52,10 +55,16 @@ Each cell's schematic in schematics/ is written apart from its layout. Every cel
 
 tools/guard_check.py checks that every NMOS gate lies inside a closed p+ ring that holds no n-well and every PMOS gate inside a closed n-well tie ring that holds no NMOS gate. It also checks that every point of every device's active area lies within 20 um of a tie of its ring (LU.a, LU.b), which the kit's LU.b check does not do for an active shape that reaches the tie region only in part. `make check-guard` runs it on every built cell.
 
+## Sizing and the copier
+
+sizing/size.tcl sizes the copy unit of the folder's current copier and the scaler's quarter unit from ngspice operating points on the kit's models at the fifteen corners, with the mismatch of each device taken from the kit's coefficients. It writes one generated table, sizing/sizes.tcl, with a short report in sizing/report.txt. The schematics read the table through lib/sizes.tcl (`tcleval` attributes), and the layout generators will read it the same way. tools/netlist_check.py checks every netlist that `make netlists` writes against the table, because xschem leaves a default size in place when an attribute cannot be evaluated.
+
+The copier is drawn in two forms, xschem/copier_p.sch (PMOS copies, the chosen form) and xschem/copier_n.sch (NMOS copies). study/copier/study.py runs the copier study's benches on both forms and on a passive diode copier of the same device areas: steps at fifteen corners, loop gain by Tian's method, supply, copy error over IOUT and VDD, and a 200-sample Monte Carlo of the fold comparisons. The study runs outside CI (about 13 minutes on 7 cores). doc/copier_study.rst gives its figures and the choice of copier_p. Neither form meets the settling, transfer-error or fold-point Monte Carlo rows yet, and signoff/pending lists each with its figure.
+
 ## Documents and study
 
-doc/primitives.rst gives the parameters and pins of every primitive, doc/cascode_mirror.rst the circuit of the regulated cascode mirror and the study that chose it, and doc/design_review.rst the findings of the plan's review with the test or run that covers each. The study's sweeps are in study/cascode_mirror/sweep.py and run outside CI, except its own check.
+doc/primitives.rst gives the parameters and pins of every primitive, doc/cascode_mirror.rst the circuit of the regulated cascode mirror and the study that chose it, doc/copier_study.rst the copier study, and doc/design_review.rst the findings of the plan's reviews with the test or run that covers each. The study's sweeps are in study/cascode_mirror/sweep.py and run outside CI, except its own check.
 
 ## Tests
 
-`bash tests/run` runs the generator tests (tcltest inside Magic), the guard-check tests, the mirror bench's own tests and the study script's check, and ends with `N passed, N failed`. A failing case that is listed as a `miss:` row in signoff/pending is counted but does not fail the run.
+`bash tests/run` runs the generator tests (tcltest inside Magic), the guard-check tests, the mirror bench's own tests, the cascode study script's check, the sizing script's tests with a comparison of the committed table against a fresh run, the copier study's measurement tests and the netlist check's tests, and ends with `N passed, N failed`. A failing case that is listed as a `miss:` row in signoff/pending is counted but does not fail the run.
