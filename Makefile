@@ -37,9 +37,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sizing/sizes.tcl
 	@test -s $@
 	@python3 tools/netlist_check.py $@ $* || { rm -f $@; exit 1; }
 
-# Regenerates the sizing table from ngspice operating points; the table is committed
+# Regenerates the sizing table from ngspice operating points, and the copier schematics,
+# whose segment counts follow it; both are committed
 sizes:
 	tclsh sizing/size.tcl
+	python3 xschem/draw_copier.py
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do \

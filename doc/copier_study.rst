@@ -14,7 +14,7 @@ the same driver and sized both from the same constraints:
 - copier_n (xschem/copier_n.sch): NMOS copies on VSS, the plan's earlier form.
   Every device changes type and every rail swaps.
 
-Both forms are chosen and compared below on the benches of
+Both forms are sized and compared below on the benches of
 study/copier/study.py. We choose copier_p. Neither form meets the settling,
 transfer-error or fold-point Monte Carlo rows of folder8 yet, and the reasons
 and the proposed changes are given at the end.
@@ -23,7 +23,8 @@ Circuit
 =======
 
 The table lists copier_p. In copier_n the same devices have the other type and
-the other rail.
+the other rail. Both schematics are generated from one device list by
+xschem/draw_copier.py.
 
 .. list-table::
    :header-rows: 1
@@ -233,11 +234,62 @@ scaler reference of 32 units fed by 8 uA, and holds IOUT and C1 to C7 at
      - -24.3 to -3.7 nA
      - -15.6 to +13.0 nA
    * - fold 7 in input terms, 200 Monte Carlo samples at tt_27
-     - mean -89.6 nA, sigma 98.5 nA, margin 0.31 sigma
-     - mean -582 nA, sigma 118 nA (198 samples), margin below zero
+     - mean -89.6 nA, sigma 98.7 nA, margin 0.31 sigma
+     - mean -582 nA, sigma 119 nA (198 samples), margin below zero
    * - least fold margin over folds 1 to 7
      - 0.31 sigma (fold 7), the others 0.49 to 1.14
      - below zero at every fold
+
+Fold margins in sigma, (120 nA - |mean|) / sigma with the sample standard
+deviation, from the same run's Monte
+Carlo bench (200 samples of copier_p, 198 converged samples of copier_n) and
+as predicted by sizing/report.txt from the copy and leg mismatch alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fold
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - copier_p, Monte Carlo
+     - 0.85
+     - 1.10
+     - 1.14
+     - 0.93
+     - 0.71
+     - 0.49
+     - 0.31
+   * - copier_p, predicted
+     - 8.38
+     - 7.05
+     - 6.16
+     - 5.51
+     - 5.00
+     - 4.59
+     - 4.26
+   * - copier_n, Monte Carlo
+     - -2.36
+     - -2.70
+     - -3.02
+     - -3.31
+     - -3.51
+     - -3.70
+     - -3.89
+   * - copier_n, predicted
+     - 7.86
+     - 6.58
+     - 5.74
+     - 5.14
+     - 4.67
+     - 4.31
+     - 4.01
+
+A negative margin means that the mean alone lies outside the window.
 
 The supply is the copier's own VDD current, with the copies' current taken
 out where VDD feeds them. The seven comparator branches are counted at 21 uA
@@ -284,7 +336,7 @@ Rows of folder8 that copier_p meets and misses on these benches:
   VDD 1.08 V.
 - fold_point_mc (every fold within 120 nA in 40 samples): missed. The copy
   and leg mismatch alone predicts 4.26 sigma at fold 7, but the bench gives
-  98.5 nA of sigma at every fold, almost independent of k.
+  95 to 100 nA of sigma at every fold, almost independent of k.
 - transfer_error_vout (stretch, IOUT 0.45 V and 0.75 V): IX alone is off by up
   to 29 nA and 53 nA.
 
