@@ -2,8 +2,9 @@
 Design review
 =============
 
-The plan of the folder8 folding amplifier was reviewed before design work
-started. Each finding names a failing case, its severity, the fix (or the
+The plan of the folder8 folding amplifier went through the three reviews that
+its design review records, the first of them before design work started. Each
+finding names a failing case, its severity, the fix (or the
 reason why none is made) and the test or run that covers it. The "covered by"
 column names the bench or run once it exists and the planned bench until then.
 

@@ -14,6 +14,7 @@ sys.dont_write_bytecode = True
 
 import measure  # noqa: E402
 import study  # noqa: E402
+import line_result  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BAND = 20e-9
@@ -155,7 +156,7 @@ class CopierMeasure(unittest.TestCase):
         self.assertAlmostEqual(figures["margin_deg"], margin, delta=0.5)
         self.assertAlmostEqual(figures["dc_gain_db"], 60, delta=0.01)
         self.note = (f"{figures['unity_hz'] / 1e6:.4f} MHz, {figures['margin_deg']:.2f} deg; "
-                     f"by hand {omega / 2e6 / math.pi:.4f} MHz, {margin:.2f} deg")
+                     f"from the formula {omega / 2e6 / math.pi:.4f} MHz, {margin:.2f} deg")
 
     def test_margin_two_poles(self):
         self.check_two_poles(2 * math.pi * 1e3, 2 * math.pi * 2e6)
@@ -200,7 +201,7 @@ class CopierMeasure(unittest.TestCase):
 
     def test_tian_synthetic(self):
         # node x: admittance Yx and a current G * v(y) into it; node y: admittance Yy.
-        # Its return ratio is -G / (Yx + Yy), and both injections are solved by hand here.
+        # Its return ratio is -G / (Yx + Yy), and both injections are solved in closed form here.
         for f in (1e2, 1e5, 1e6, 3e7):
             s = 2j * math.pi * f
             admittance_x = 2e-6 + s * 1.5e-12
@@ -474,55 +475,16 @@ class CopierMeasure(unittest.TestCase):
         self.note = ", ".join(results)
 
 
-# HARNESS OUTPUT
-class LineResult(unittest.TestResult):
-    @staticmethod
-    def case(test):
-        name = getattr(test, "_testMethodName", None) or str(test).split()[0]
-        return name.removeprefix("test_")
-
-    def report(self, test, passed, detail=None, note=None):
-        line = f"{'ok' if passed else 'not ok'} copier_measure.{self.case(test)}"
-        if note:
-            line += f" ({note})"
-        print(line, flush=True)
-        if detail:
-            print(detail, file=sys.stderr, flush=True)
-
-    @staticmethod
-    def reason(err):
-        message = str(err[1]).strip().splitlines()
-        return f"{err[0].__name__}: {message[0] if message else ''}"
-
-    def addSuccess(self, test):
-        super().addSuccess(test)
-        self.report(test, True, note=getattr(test, "note", None))
-
-    def addFailure(self, test, err):
-        super().addFailure(test, err)
-        self.report(test, False, self.failures[-1][1], self.reason(err))
-
-    def addError(self, test, err):
-        super().addError(test, err)
-        self.report(test, False, self.errors[-1][1], self.reason(err))
-
-    def addSkip(self, test, reason):
-        super().addSkip(test, reason)
-        self.report(test, False, note=f"skipped: {reason}")
-
-
+# ENTRY
 def main():
     if shutil.which("ngspice") is None:
         print("not ok copier_measure.ngspice (ngspice is not on the path)")
         return 1
     scratch = tempfile.TemporaryDirectory(prefix="copier_measure_")
     CopierMeasure.scratch = scratch.name
-    suite = unittest.defaultTestLoader.loadTestsFromTestCase(CopierMeasure)
-    result = LineResult()
-    suite.run(result)
+    status = line_result.run(CopierMeasure, "copier_measure")
     scratch.cleanup()
-    passed = result.wasSuccessful() and not result.skipped and result.testsRun > 0
-    return 0 if passed else 1
+    return status
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "guard_check.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 sys.dont_write_bytecode = True  # keep __pycache__ out of tests/cases
+import line_result  # noqa: E402
 
 try:
     import guard_fixtures as fixtures
@@ -255,41 +256,8 @@ class GuardCheck(unittest.TestCase):
         self.assert_cannot_run(self.run_check(fixtures.no_devices), "no MOS gates")
 
 
-# HARNESS OUTPUT
-class LineResult(unittest.TestResult):
-    @staticmethod
-    def case(test):
-        name = getattr(test, "_testMethodName", None) or str(test).split()[0]
-        return name.removeprefix("test_")
-
-    def report(self, test, passed, detail=None):
-        print(f"{'ok' if passed else 'not ok'} guard_check.{self.case(test)}", flush=True)
-        if detail:
-            print(detail, file=sys.stderr, flush=True)
-
-    def addSuccess(self, test):
-        super().addSuccess(test)
-        self.report(test, True)
-
-    def addFailure(self, test, err):
-        super().addFailure(test, err)
-        self.report(test, False, self.failures[-1][1])
-
-    def addError(self, test, err):
-        super().addError(test, err)
-        self.report(test, False, self.errors[-1][1])
-
-    def addSkip(self, test, reason):
-        super().addSkip(test, reason)
-        self.report(test, False, f"skipped: {reason}")
-
-
 def main():
-    suite = unittest.defaultTestLoader.loadTestsFromTestCase(GuardCheck)
-    result = LineResult()
-    suite.run(result)
-    passed = result.wasSuccessful() and not result.skipped and result.testsRun > 0
-    return 0 if passed else 1
+    return line_result.run(GuardCheck, "guard_check")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,9 @@ import tempfile
 import unittest
 from pathlib import Path
 
+sys.dont_write_bytecode = True
+import line_result  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "netlist_check.py"
 CASES = ROOT / "tests" / "cases" / "netlist"
@@ -115,7 +118,7 @@ class NetlistCheck(unittest.TestCase):
 
     def test_garbled_table_line(self):
         table = self.table.replace("copier_p.unit.l         8", "copier_p.unit.l 8 um")
-        self.assert_fails(self.run_check(table=table), "unreadable line", 2)
+        self.assert_fails(self.run_check(table=table), "cannot read line", 2)
 
     # THE DRAWN SCHEMATICS
     def test_drawn_copier_p(self):
@@ -129,31 +132,8 @@ class NetlistCheck(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
 
 
-# HARNESS OUTPUT
-class LineResult(unittest.TestResult):
-    def report(self, test, passed, detail=None):
-        print(f"{'ok' if passed else 'not ok'} netlist_check.{test._testMethodName.removeprefix('test_')}", flush=True)
-        if detail:
-            print(detail, file=sys.stderr, flush=True)
-
-    def addSuccess(self, test):
-        super().addSuccess(test)
-        self.report(test, True)
-
-    def addFailure(self, test, err):
-        super().addFailure(test, err)
-        self.report(test, False, self.failures[-1][1])
-
-    def addError(self, test, err):
-        super().addError(test, err)
-        self.report(test, False, self.errors[-1][1])
-
-
 def main():
-    suite = unittest.defaultTestLoader.loadTestsFromTestCase(NetlistCheck)
-    result = LineResult()
-    suite.run(result)
-    return 0 if result.wasSuccessful() and result.testsRun > 0 else 1
+    return line_result.run(NetlistCheck, "netlist_check")
 
 
 if __name__ == "__main__":

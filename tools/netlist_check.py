@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+import sizes_table
+
 PORTS = ["VDD", "VSS", "IIN", "IOUT", "BIAS"] + [f"C{k}" for k in range(1, 8)]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 SIZED = {"Mref": ("copy", 2), "Mix": ("copy", 2), "Mpbs": ("unit", 2)}
@@ -15,17 +17,10 @@ class CheckError(Exception):
 
 
 def read_table(path):
-    text = Path(path).read_text()
-    block = re.search(r"array set size \{\n(.*?)\n\s*\}", text, re.S)
-    if not block:
-        raise CheckError(f"{path}: no 'array set size' block")
-    table = {}
-    for line in block.group(1).splitlines():
-        fields = line.split()
-        if len(fields) != 2:
-            raise CheckError(f"{path}: unreadable line '{line.strip()}'")
-        table[fields[0]] = fields[1]
-    return table
+    try:
+        return sizes_table.read_table(path)
+    except sizes_table.TableError as error:
+        raise CheckError(str(error)) from None
 
 
 def size(table, form, device, key):

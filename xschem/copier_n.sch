@@ -23,137 +23,137 @@ T {BIASES FROM IREF} 900 -80 0 0 0.4 0.4 {}
 T {SET POINT LOOP} 1200 -80 0 0 0.4 0.4 {}
 T {CATCH ON X} 1500 -80 0 0 0.4 0.4 {}
 T {SET POINT FROM IOUT} 1800 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mref_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l26 lab=IIN}
 C {lab_pin.sym} 20 30 0 1 {name=l27 lab=Mref_1}
 C {lab_pin.sym} -20 0 0 0 {name=l28 lab=G}
 C {lab_pin.sym} 20 0 0 1 {name=l29 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mref_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=Mref_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l31 lab=Mref_1}
 C {lab_pin.sym} 20 150 0 1 {name=l32 lab=Mref_2}
 C {lab_pin.sym} -20 120 0 0 {name=l33 lab=G}
 C {lab_pin.sym} 20 120 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Mref_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=Mref_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l36 lab=Mref_2}
 C {lab_pin.sym} 20 270 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} -20 240 0 0 {name=l38 lab=G}
 C {lab_pin.sym} 20 240 0 1 {name=l39 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=Mix_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=Mix_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l41 lab=IOUT}
 C {lab_pin.sym} 20 390 0 1 {name=l42 lab=Mix_1}
 C {lab_pin.sym} -20 360 0 0 {name=l43 lab=G}
 C {lab_pin.sym} 20 360 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=Mix_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=Mix_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l46 lab=Mix_1}
 C {lab_pin.sym} 20 510 0 1 {name=l47 lab=Mix_2}
 C {lab_pin.sym} -20 480 0 0 {name=l48 lab=G}
 C {lab_pin.sym} 20 480 0 1 {name=l49 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mix_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mix_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l51 lab=Mix_2}
 C {lab_pin.sym} 20 630 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l53 lab=G}
 C {lab_pin.sym} 20 600 0 1 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mc1_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mc1_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l56 lab=C1}
 C {lab_pin.sym} 20 750 0 1 {name=l57 lab=Mc1_1}
 C {lab_pin.sym} -20 720 0 0 {name=l58 lab=GC}
 C {lab_pin.sym} 20 720 0 1 {name=l59 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Mc1_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=Mc1_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l61 lab=Mc1_1}
 C {lab_pin.sym} 20 870 0 1 {name=l62 lab=Mc1_2}
 C {lab_pin.sym} -20 840 0 0 {name=l63 lab=GC}
 C {lab_pin.sym} 20 840 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=Mc1_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=Mc1_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l66 lab=Mc1_2}
 C {lab_pin.sym} 20 990 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} -20 960 0 0 {name=l68 lab=GC}
 C {lab_pin.sym} 20 960 0 1 {name=l69 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=Mc2_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=Mc2_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l71 lab=C2}
 C {lab_pin.sym} 20 1110 0 1 {name=l72 lab=Mc2_1}
 C {lab_pin.sym} -20 1080 0 0 {name=l73 lab=GC}
 C {lab_pin.sym} 20 1080 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mc2_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mc2_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l76 lab=Mc2_1}
 C {lab_pin.sym} 20 1230 0 1 {name=l77 lab=Mc2_2}
 C {lab_pin.sym} -20 1200 0 0 {name=l78 lab=GC}
 C {lab_pin.sym} 20 1200 0 1 {name=l79 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=Mc2_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=Mc2_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l81 lab=Mc2_2}
 C {lab_pin.sym} 20 1350 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} -20 1320 0 0 {name=l83 lab=GC}
 C {lab_pin.sym} 20 1320 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=Mc3_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=Mc3_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 1 {name=l86 lab=C3}
 C {lab_pin.sym} 20 1470 0 1 {name=l87 lab=Mc3_1}
 C {lab_pin.sym} -20 1440 0 0 {name=l88 lab=GC}
 C {lab_pin.sym} 20 1440 0 1 {name=l89 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Mc3_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=Mc3_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l91 lab=Mc3_1}
 C {lab_pin.sym} 20 1590 0 1 {name=l92 lab=Mc3_2}
 C {lab_pin.sym} -20 1560 0 0 {name=l93 lab=GC}
 C {lab_pin.sym} 20 1560 0 1 {name=l94 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=Mc3_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=Mc3_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l96 lab=Mc3_2}
 C {lab_pin.sym} 20 1710 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} -20 1680 0 0 {name=l98 lab=GC}
 C {lab_pin.sym} 20 1680 0 1 {name=l99 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mc4_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mc4_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l101 lab=C4}
 C {lab_pin.sym} 20 1830 0 1 {name=l102 lab=Mc4_1}
 C {lab_pin.sym} -20 1800 0 0 {name=l103 lab=GC}
 C {lab_pin.sym} 20 1800 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=Mc4_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=Mc4_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l106 lab=Mc4_1}
 C {lab_pin.sym} 20 1950 0 1 {name=l107 lab=Mc4_2}
 C {lab_pin.sym} -20 1920 0 0 {name=l108 lab=GC}
 C {lab_pin.sym} 20 1920 0 1 {name=l109 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2040 0 0 {name=Mc4_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2040 0 0 {name=Mc4_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2010 0 1 {name=l111 lab=Mc4_2}
 C {lab_pin.sym} 20 2070 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} -20 2040 0 0 {name=l113 lab=GC}
 C {lab_pin.sym} 20 2040 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=Mc5_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=Mc5_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l116 lab=C5}
 C {lab_pin.sym} 20 2190 0 1 {name=l117 lab=Mc5_1}
 C {lab_pin.sym} -20 2160 0 0 {name=l118 lab=GC}
 C {lab_pin.sym} 20 2160 0 1 {name=l119 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2280 0 0 {name=Mc5_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2280 0 0 {name=Mc5_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2250 0 1 {name=l121 lab=Mc5_1}
 C {lab_pin.sym} 20 2310 0 1 {name=l122 lab=Mc5_2}
 C {lab_pin.sym} -20 2280 0 0 {name=l123 lab=GC}
 C {lab_pin.sym} 20 2280 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=Mc5_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=Mc5_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l126 lab=Mc5_2}
 C {lab_pin.sym} 20 2430 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} -20 2400 0 0 {name=l128 lab=GC}
 C {lab_pin.sym} 20 2400 0 1 {name=l129 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2520 0 0 {name=Mc6_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2520 0 0 {name=Mc6_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2490 0 1 {name=l131 lab=C6}
 C {lab_pin.sym} 20 2550 0 1 {name=l132 lab=Mc6_1}
 C {lab_pin.sym} -20 2520 0 0 {name=l133 lab=GC}
 C {lab_pin.sym} 20 2520 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=Mc6_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2640 0 0 {name=Mc6_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2610 0 1 {name=l136 lab=Mc6_1}
 C {lab_pin.sym} 20 2670 0 1 {name=l137 lab=Mc6_2}
 C {lab_pin.sym} -20 2640 0 0 {name=l138 lab=GC}
 C {lab_pin.sym} 20 2640 0 1 {name=l139 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2760 0 0 {name=Mc6_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2760 0 0 {name=Mc6_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 1 {name=l141 lab=Mc6_2}
 C {lab_pin.sym} 20 2790 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} -20 2760 0 0 {name=l143 lab=GC}
 C {lab_pin.sym} 20 2760 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=Mc7_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=Mc7_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2850 0 1 {name=l146 lab=C7}
 C {lab_pin.sym} 20 2910 0 1 {name=l147 lab=Mc7_1}
 C {lab_pin.sym} -20 2880 0 0 {name=l148 lab=GC}
 C {lab_pin.sym} 20 2880 0 1 {name=l149 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=Mc7_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=Mc7_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 1 {name=l151 lab=Mc7_1}
 C {lab_pin.sym} 20 3030 0 1 {name=l152 lab=Mc7_2}
 C {lab_pin.sym} -20 3000 0 0 {name=l153 lab=GC}
 C {lab_pin.sym} 20 3000 0 1 {name=l154 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=Mc7_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n copy w]]]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=Mc7_s3 l="tcleval([format %.6g [expr [kurfold::size copier_n copy l]/[kurfold::size copier_n copy segments].0]]u)" w="tcleval([kurfold::size copier_n copy w]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 1 {name=l156 lab=Mc7_2}
 C {lab_pin.sym} 20 3150 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} -20 3120 0 0 {name=l158 lab=GC}
@@ -208,12 +208,12 @@ C {lab_pin.sym} 920 -30 0 1 {name=l206 lab=PB}
 C {lab_pin.sym} 920 30 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 880 0 0 0 {name=l208 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l209 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=Mpbs_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n unit l]/[kurfold::size copier_n unit segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n unit w]]]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 120 0 0 {name=Mpbs_s1 l="tcleval([format %.6g [expr [kurfold::size copier_n unit l]/[kurfold::size copier_n unit segments].0]]u)" w="tcleval([kurfold::size copier_n unit w]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 150 0 1 {name=l211 lab=PB}
 C {lab_pin.sym} 920 90 0 1 {name=l212 lab=Mpbs_1}
 C {lab_pin.sym} 880 120 0 0 {name=l213 lab=BIAS}
 C {lab_pin.sym} 920 120 0 1 {name=l214 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 240 0 0 {name=Mpbs_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n unit l]/[kurfold::size copier_n unit segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_n unit w]]]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 240 0 0 {name=Mpbs_s2 l="tcleval([format %.6g [expr [kurfold::size copier_n unit l]/[kurfold::size copier_n unit segments].0]]u)" w="tcleval([kurfold::size copier_n unit w]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l216 lab=Mpbs_1}
 C {lab_pin.sym} 920 210 0 1 {name=l217 lab=VDD}
 C {lab_pin.sym} 880 240 0 0 {name=l218 lab=BIAS}

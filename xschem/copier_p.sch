@@ -23,47 +23,47 @@ T {BIASES FROM IREF} 900 -80 0 0 0.4 0.4 {}
 T {SET POINT LOOP} 1200 -80 0 0 0.4 0.4 {}
 T {CATCH ON X} 1500 -80 0 0 0.4 0.4 {}
 T {SET POINT FROM IOUT} 1800 -80 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mref l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mref l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l26 lab=IIN}
 C {lab_pin.sym} 20 -30 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l28 lab=G}
 C {lab_pin.sym} 20 0 0 1 {name=l29 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=Mix l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=Mix l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l31 lab=IOUT}
 C {lab_pin.sym} 20 90 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} -20 120 0 0 {name=l33 lab=G}
 C {lab_pin.sym} 20 120 0 1 {name=l34 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=Mc1 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=Mc1 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l36 lab=C1}
 C {lab_pin.sym} 20 210 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} -20 240 0 0 {name=l38 lab=GC}
 C {lab_pin.sym} 20 240 0 1 {name=l39 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Mc2 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Mc2 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l41 lab=C2}
 C {lab_pin.sym} 20 330 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} -20 360 0 0 {name=l43 lab=GC}
 C {lab_pin.sym} 20 360 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Mc3 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=Mc3 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l46 lab=C3}
 C {lab_pin.sym} 20 450 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l48 lab=GC}
 C {lab_pin.sym} 20 480 0 1 {name=l49 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mc4 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mc4 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=C4}
 C {lab_pin.sym} 20 570 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l53 lab=GC}
 C {lab_pin.sym} 20 600 0 1 {name=l54 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=Mc5 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=Mc5 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l56 lab=C5}
 C {lab_pin.sym} 20 690 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} -20 720 0 0 {name=l58 lab=GC}
 C {lab_pin.sym} 20 720 0 1 {name=l59 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=Mc6 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=Mc6 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l61 lab=C6}
 C {lab_pin.sym} 20 810 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} -20 840 0 0 {name=l63 lab=GC}
 C {lab_pin.sym} 20 840 0 1 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=Mc7 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p copy w]]]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=Mc7 l="tcleval([format %.6g [expr [kurfold::size copier_p copy l]/[kurfold::size copier_p copy segments].0]]u)" w="tcleval([kurfold::size copier_p copy w]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l66 lab=C7}
 C {lab_pin.sym} 20 930 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} -20 960 0 0 {name=l68 lab=GC}
@@ -118,22 +118,22 @@ C {lab_pin.sym} 920 30 0 1 {name=l116 lab=PB}
 C {lab_pin.sym} 920 -30 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l118 lab=PB}
 C {lab_pin.sym} 920 0 0 1 {name=l119 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=Mpbs_s1 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p unit w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=Mpbs_s1 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([kurfold::size copier_p unit w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 90 0 1 {name=l121 lab=PB}
 C {lab_pin.sym} 920 150 0 1 {name=l122 lab=Mpbs_1}
 C {lab_pin.sym} 880 120 0 0 {name=l123 lab=BIAS}
 C {lab_pin.sym} 920 120 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=Mpbs_s2 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p unit w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 240 0 0 {name=Mpbs_s2 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([kurfold::size copier_p unit w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 210 0 1 {name=l126 lab=Mpbs_1}
 C {lab_pin.sym} 920 270 0 1 {name=l127 lab=Mpbs_2}
 C {lab_pin.sym} 880 240 0 0 {name=l128 lab=BIAS}
 C {lab_pin.sym} 920 240 0 1 {name=l129 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=Mpbs_s3 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p unit w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=Mpbs_s3 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([kurfold::size copier_p unit w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=l131 lab=Mpbs_2}
 C {lab_pin.sym} 920 390 0 1 {name=l132 lab=Mpbs_3}
 C {lab_pin.sym} 880 360 0 0 {name=l133 lab=BIAS}
 C {lab_pin.sym} 920 360 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 480 0 0 {name=Mpbs_s4 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([format %.6g [expr 1*[kurfold::size copier_p unit w]]]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 480 0 0 {name=Mpbs_s4 l="tcleval([format %.6g [expr [kurfold::size copier_p unit l]/[kurfold::size copier_p unit segments].0]]u)" w="tcleval([kurfold::size copier_p unit w]u)" ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 450 0 1 {name=l136 lab=Mpbs_3}
 C {lab_pin.sym} 920 510 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 880 480 0 0 {name=l138 lab=BIAS}

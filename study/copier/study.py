@@ -12,8 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 sys.dont_write_bytecode = True
 import measure  # noqa: E402
+import sizes_table  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -134,23 +136,11 @@ class Device:
 
 
 def read_sizes(path):
+    try:
+        table = sizes_table.read_table(path)
+    except sizes_table.TableError as error:
+        raise StudyError(str(error)) from None
     path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"sizing table {path} is missing (make sizes)")
-    text = path.read_text()
-    block = re.search(r"array\s+set\s+size\s*\{\n(.*?)\n\s*\}", text, re.DOTALL)
-    if not block:
-        raise StudyError(f"{path}: no 'array set size {{...}}' block")
-    table = {}
-    for line in block.group(1).splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", fields[0]):
-            raise StudyError(f"{path}: cannot read '{line.strip()}'")
-        if fields[0] in table:
-            raise StudyError(f"{path}: {fields[0]} is given twice")
-        table[fields[0]] = fields[1]
 
     sizes = {}
     for form, copy_kind in (("copier_p", "pmos"), ("copier_n", "nmos")):
