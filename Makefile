@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 SCHEMATICS := copier_p copier_n
-NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/comparator.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -37,13 +37,25 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sizing/sizes.tcl
 	@test -s $@
 	@python3 tools/netlist_check.py $@ $* || { rm -f $@; exit 1; }
 
+# The comparator's leg follows its fold k, which xschem writes on the .subckt line only for a
+# subcircuit below a top level, so the top is netlisted and the comparator is cut out of it
+build/xschem/comparator.spice: xschem/comparator.sch xschem/comparator.sym xschem/comparator_top.sch xschem/xschemrc \
+		sizing/sizes.tcl lib/sizes.tcl tools/netlist_check.py
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem xschem/comparator_top.sch > build/xschem/comparator.out 2>&1 \
+		|| { cat build/xschem/comparator.out; exit 1; }
+	@sed -n '/^\.subckt comparator /,/^\.ends/p' build/xschem/comparator_top.spice > $@
+	@test -s $@
+	@python3 tools/netlist_check.py $@ comparator || { rm -f $@; exit 1; }
+
 # Regenerates the sizing table from ngspice operating points, and the copier schematics,
 # whose segment counts follow it; both are committed
 sizes:
 	tclsh sizing/size.tcl
 	python3 xschem/draw_copier.py
+	python3 xschem/draw_comparator.py
 
-signoff: layouts
+signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status

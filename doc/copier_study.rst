@@ -240,6 +240,14 @@ scaler reference of 32 units fed by 8 uA, and holds IOUT and C1 to C7 at
      - 0.31 sigma (fold 7), the others 0.49 to 1.14
      - below zero at every fold
 
+The step bench also gives the time from each edge's midpoint until IX passes
+the outer fold points, which the comparator's budget needs. A later run of
+`python3 study/copier/study.py run step --forms copier_p --jobs 3` (15 ngspice
+runs, 124 s) gave the same settling figures as above, and IX fell through
+1 uA 21.2 ns after the falling edge and rose through 7 uA 13.0 ns after the
+rising edge, both at ss_125 (fold1_fall_ns and fold7_rise_ns). copier_n was
+not run again, so its summary shows these two figures as not run.
+
 Fold margins in sigma, (120 nA - |mean|) / sigma with the sample standard
 deviation, from the same run's Monte
 Carlo bench (200 samples of copier_p, 198 converged samples of copier_n) and

@@ -75,7 +75,16 @@ Review of the plan
      - A PMOS clamp keeps each comparator node below VDD - 0.35 V, and the
        scaler legs stay in saturation. The fold units are steered and are not
        switched off.
-     - planned: step bench, settle_rise and settle_fall, and a study run of
+     - In the PMOS form the legs are NMOS and the clamp is an NMOS follower
+       driven from the comparator's first stage, which holds the node just
+       below the set point while the leg wins. The comparator bench
+       (doc/comparator.rst) holds the node 18 mV to 256 mV below the set
+       point at zero input in every case that ran. On the falling step the
+       node dips to 0.095 V to 0.25 V before the clamp catches it, so the
+       leg leaves saturation for a time. Open, listed as
+       miss:comparator_node_dip.
+
+       planned: folder8 step bench, settle_rise and settle_fall, and a run of
        the IY sum after a full-scale step.
    * - DR-5
      - Six benches at 15 corners, 40 Monte Carlo samples, the stretch output
@@ -248,9 +257,15 @@ with ngspice runs (third review, below).
        or a differential first stage referred to the set point), and the
        clamp is driven from the comparator so that it is off at the trip
        point.
-     - planned: the comparator bench at VDD 1.08 V and 1.32 V, and the
-       folder8 dc bench in the crossing runs. The comparator is not built
-       yet, listed as miss:dr16_comparator_trip_low_supply.
+     - Comparator bench (comparator_decision_error, doc/comparator.rst):
+       a pair referred to the set point, folds 1 and 7, at VDD 1.08, 1.2 and
+       1.32 V and set points 0.45, 0.6 and 0.75 V at five corners. The node
+       current at which Tk switches stays within 2.7 nA (5.4 nA in input
+       terms), and the clamp is off at the trip point by construction. At
+       VDD 1.08 V with a 0.75 V set point the copy has no headroom at full
+       scale at ff_125 and sf_125, listed as miss:comparator_headroom.
+
+       planned: folder8 dc bench in the crossing runs.
 
 Third review of the plan
 ========================
@@ -277,9 +292,14 @@ models, found five cases. The fixes are in the plan.
      - The comparator path is counted in series with the line, with the
        copy's own channel charge. The recovery scales with copy area per
        unit of current, which favours the PMOS copier.
-     - planned: the comparator bench (recovery) and the folder8 step bench.
-       The copier study chose copier_p, whose copy unit is 24.5 um2
-       (3.5/7 um).
+     - Comparator recovery bench with the copy's own channel charge, the
+       comparator line driven through the copier's series resistor: fold 1
+       decides 73.9 ns to 83.6 ns after the falling edge, of which 51 ns to
+       57 ns is the node's fall to the set point. The copier study's step
+       bench puts the line's fall to fold 1 at 21.2 ns (ss_125). The budget
+       of 68 ns is missed, listed as miss:comparator_recovery.
+
+       planned: folder8 step bench, settle_fall, with V(node 1).
    * - DR-18
      - The scaler's diode sits at VDD - Vsg while the legs and the fold units
        work at 0.6 V. With units of 1/7 um this moves fold 7 by 28 nA at
@@ -311,7 +331,14 @@ models, found five cases. The fixes are in the plan.
        comparator branches counted at 21 uA and the unbuilt parts at the
        plan's budget: copier_p 54.8 uA and 62.8 uA at worst (70 uA limit).
 
-       planned: comparator bench and folder8 dc bench.
+       Comparator bench: a second stage aligned with the first stage's
+       mirror gives the first inverter a full swing. The stage current of
+       one comparator is 0.21 uA to 0.68 uA in either decided state
+       (0.5 uA row) and at most 2.82 uA over the decision sweeps (1.5 uA
+       row), both open as miss:comparator_supply and
+       miss:comparator_supply_trip.
+
+       planned: folder8 dc bench, supply_current over the whole sweep.
    * - DR-21
      - The DC fold point from 10 nA steps is known only within 5 nA, and the
        ramp lags by sqrt(4 * C * dV * S) in input terms because the copies

@@ -44,6 +44,36 @@ def crossing(gain, first, second):
 class CopierMeasure(unittest.TestCase):
     note = None
 
+    # FOLD PASSING
+    def test_passing_rise_interpolated(self):
+        times = grid(100e-9, 1e-9)
+        ramp = [max(0.0, (t - 10e-9) * 1e-6 / 20e-9) for t in times]  # 1 uA at 30 ns
+        self.assertAlmostEqual(measure.passing(times, ramp, 5e-9, 0.7e-6, "rise"), 24e-9, delta=1e-12)
+
+    def test_passing_fall_interpolated(self):
+        times = grid(100e-9, 2e-9)
+        ramp = [8e-6 - min(8e-6, t * 8e-6 / 80e-9) for t in times]
+        self.assertAlmostEqual(measure.passing(times, ramp, 0.0, 1e-6, "fall"), 70e-9, delta=1e-12)
+
+    def test_passing_first_of_two(self):
+        times = grid(100e-9, 1e-9)
+        wave = [1e-6 if 20e-9 <= t < 40e-9 or t >= 60e-9 else 0.0 for t in times]
+        self.assertAlmostEqual(measure.passing(times, wave, 0.0, 0.5e-6, "rise"), 19.5e-9, delta=1e-12)
+
+    def test_passing_already_past_fails(self):
+        times = grid(100e-9, 1e-9)
+        with self.assertRaises(MeasureError):
+            measure.passing(times, [2e-6] * len(times), 0.0, 1e-6, "rise")
+
+    def test_passing_never_fails(self):
+        times = grid(100e-9, 1e-9)
+        with self.assertRaises(MeasureError):
+            measure.passing(times, [0.9e-6] * len(times), 0.0, 1e-6, "rise")
+
+    def test_passing_direction_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.passing([0.0, 1.0], [0.0, 1.0], 0.0, 0.5, "up")
+
     # SETTLING
     def test_settle_rise(self):
         times = grid(2e-6, 0.5e-9)
@@ -427,6 +457,20 @@ class CopierMeasure(unittest.TestCase):
         self.assertIn("XMref1s1 IIN IIN Mref1_1 VSS sg13_lv_nmos w=2u l=6.25u ng=1 m=1", devices)
         self.assertIn("XMc7s4 Mc7_3 IIN VSS VSS sg13_lv_nmos w=2u l=6.25u ng=1 m=1", devices)
         study.prepare_netlist(text, "passive_n", "passive_n")
+
+    def test_summary_figure_added_later(self):
+        def run(figures):
+            return {"status": "ok", "figures": figures, "seconds": 1.0}
+        old = {"settle_rise_ns": 50.0, "settle_fall_ns": 60.0, "x_lowest_v": 0.5, "x_below_ns": 1.0,
+               "x_highest_v": 0.7, "x_above_ns": 1.0}
+        new = dict(old, fold1_fall_ns=21.0, fold7_rise_ns=13.0)
+        results = {"step": {"copier_p": {"runs": {"tt_27": run(new), "ss_125": run(dict(new, fold1_fall_ns=22.5))}},
+                            "copier_n": {"runs": {"tt_27": run(old)}}}}
+        lines, failures = study.summary(results)
+        self.assertEqual(failures, [])
+        rows = {(line.split()[1], line.split()[2]): line.split()[3:] for line in lines if line.startswith("step  ")}
+        self.assertEqual(rows[("fold1_fall_ns", "copier_p")][:3], ["22.5", "ns", "ss_125"])
+        self.assertEqual(rows[("fold1_fall_ns", "copier_n")][:2], ["not", "run"])
 
     def test_summary_supply_limit(self):
         def run(total, status="ok"):

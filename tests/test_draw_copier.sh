@@ -29,3 +29,17 @@ elif grep -q "has no copier_n.unit.segments" "$work/missing.out"; then
 else
     echo "not ok draw_copier.missing_key (no message naming the key)"
 fi
+
+# COMPARATOR
+if python3 "$root/xschem/draw_comparator.py" --check; then
+    echo "ok draw_copier.comparator_committed_matches"
+else
+    echo "not ok draw_copier.comparator_committed_matches"
+fi
+
+sed 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' "$root/sizing/sizes.tcl" > "$work/unit5.tcl"
+if python3 "$root/xschem/draw_comparator.py" --check --sizes "$work/unit5.tcl" > "$work/unit5.out"; then
+    echo "not ok draw_copier.comparator_leg_follows_table (a five-segment leg drew the committed schematic)"
+else
+    echo "ok draw_copier.comparator_leg_follows_table"
+fi

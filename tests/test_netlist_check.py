@@ -33,6 +33,32 @@ class NetlistCheck(unittest.TestCase):
         self.assertEqual(result.returncode, code, result.stdout + result.stderr)
         self.assertIn(words, result.stdout)
 
+    # COMPARATOR
+    def run_comparator(self, change=None):
+        netlist = (CASES / "comparator.spice").read_text()
+        if change:
+            self.assertIn(change[0], netlist)
+            netlist = netlist.replace(*change)
+        return self.run_check(netlist, (CASES / "sizes_comparator.tcl").read_text(), "comparator")
+
+    def test_comparator_matches(self):
+        result = self.run_comparator()
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn("comparator matches the sizing table", result.stdout)
+
+    def test_comparator_leg_units(self):
+        change = ("XMl_s3 Ml_2 GL Ml_3 VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'",
+                  "XMl_s3 Ml_2 GL Ml_3 VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+3'")
+        self.assert_fails(self.run_comparator(change), "FAIL Ml_s3: m = '2*k+3'")
+
+    def test_comparator_leg_segment_missing(self):
+        change = ("XMl_s4 Ml_3 GL VSSL VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'\n", "")
+        self.assert_fails(self.run_comparator(change), "FAIL Ml_s4: missing")
+
+    def test_comparator_ports(self):
+        change = (".subckt comparator VDD VDDC VSS VSSL", ".subckt comparator VDD VSS VDDC VSSL")
+        self.assert_fails(self.run_comparator(change), "expected VDD VDDC VSS VSSL", code=2)
+
     # SIZES
     def test_fixture_matches(self):
         result = self.run_check()

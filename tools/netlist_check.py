@@ -5,10 +5,18 @@ from pathlib import Path
 
 import sizes_table
 
-PORTS = ["VDD", "VSS", "IIN", "IOUT", "BIAS"] + [f"C{k}" for k in range(1, 8)]
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
-SIZED = {"Mref": ("copy", 2), "Mix": ("copy", 2), "Mpbs": ("unit", 2)}
-SIZED.update({f"Mc{k}": ("copy", 1) for k in range(1, 8)})
+COPIER_PORTS = ["VDD", "VSS", "IIN", "IOUT", "BIAS"] + [f"C{k}" for k in range(1, 8)]
+COPIER_SIZED = {"Mref": ("copy", 2), "Mix": ("copy", 2), "Mpbs": ("unit", 2)}
+COPIER_SIZED.update({f"Mc{k}": ("copy", 1) for k in range(1, 8)})
+
+# cell: ports, the form whose sizes it takes, and its sized devices with their unit count
+CELLS = {
+    "copier_p": (COPIER_PORTS, "copier_p", COPIER_SIZED),
+    "copier_n": (COPIER_PORTS, "copier_n", COPIER_SIZED),
+    "comparator": (["VDD", "VDDC", "VSS", "VSSL", "GC", "GL", "SP", "NB", "N", "T", "TB"], "copier_p",
+                   {"Mc": ("copy", 1), "Ml": ("unit", "'2*k+4'")}),
+}
 TOLERANCE = 1e-6
 
 
@@ -40,7 +48,7 @@ def metres(text):
     return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
 
 
-def read_netlist(path, form):
+def read_netlist(path, form, expected):
     lines = Path(path).read_text().splitlines()
     ports = None
     devices = {}
@@ -52,7 +60,7 @@ def read_netlist(path, form):
         if head == ".subckt":
             if fields[1] != form:
                 raise CheckError(f"{path}: subckt {fields[1]}, expected {form}")
-            ports = fields[2:]
+            ports = [f for f in fields[2:] if "=" not in f]
         elif head in (".ends", ".end"):
             continue
         elif head.startswith("x"):
@@ -65,16 +73,19 @@ def read_netlist(path, form):
             raise CheckError(f"{path}: element that is not a kit device: {line}")
     if ports is None:
         raise CheckError(f"{path}: no .subckt line")
-    if ports != PORTS:
-        raise CheckError(f"{path}: ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    if ports != expected:
+        raise CheckError(f"{path}: ports {' '.join(ports)}, expected {' '.join(expected)}")
     return devices
 
 
-def check(netlist, form, table_path):
+def check(netlist, cell, table_path):
+    if cell not in CELLS:
+        raise CheckError(f"unknown cell {cell}, expected one of {' '.join(CELLS)}")
+    ports, form, sized = CELLS[cell]
     table = read_table(table_path)
-    devices = read_netlist(netlist, form)
+    devices = read_netlist(netlist, cell, ports)
     failures = []
-    for name, (device, count) in SIZED.items():
+    for name, (device, count) in sized.items():
         segments = int(size(table, form, device, "segments"))
         width = size(table, form, device, "w") * 1e-6
         length = size(table, form, device, "l") / segments * 1e-6
@@ -98,7 +109,7 @@ def check(netlist, form, table_path):
 
 def main(argv):
     if len(argv) not in (3, 4):
-        print("usage: netlist_check.py NETLIST FORM [SIZES]", file=sys.stderr)
+        print("usage: netlist_check.py NETLIST CELL [SIZES]", file=sys.stderr)
         return 2
     netlist, form = argv[1], argv[2]
     table = argv[3] if len(argv) == 4 else Path(__file__).resolve().parents[1] / "sizing" / "sizes.tcl"

@@ -32,10 +32,14 @@ def segment_counts(path, form):
 class Schematic:
     """Devices are given as in copier_p; copier_n swaps every type and rail."""
 
-    def __init__(self, form, segments):
+    def __init__(self, form, segments, ports=PORTS, groups=GROUPS, note=NOTE, table_form=None):
         self.form = form
         self.segments = segments
-        self.pform = form == "copier_p"
+        self.ports = ports
+        self.groups = groups
+        self.note = note
+        self.table_form = table_form or form
+        self.pform = self.table_form == "copier_p"
         self.devices = []
         self.passives = []
 
@@ -55,7 +59,7 @@ class Schematic:
     def sized(self, group, name, kind, drain, gate, source, bulk, key, m=1):
         # sizes come from the sizing table at netlist time, one device per series segment
         count = self.segments[key]
-        size = f"kurfold::size {self.form} {key}"
+        size = f"kurfold::size {self.table_form} {key}"
         width = f"tcleval([{size} w]u)"
         length = f"tcleval([format %.6g [expr [{size} l]/[{size} segments].0]]u)"
         nodes = [drain] + [f"{name}_{k}" for k in range(1, count)] + [source]
@@ -73,11 +77,11 @@ class Schematic:
         def label(x, y, net, right):
             lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{len(lines)} lab={self.rail(net)}}}")
 
-        for k, port in enumerate(PORTS):
+        for k, port in enumerate(self.ports):
             lines.append(f"C {{iopin.sym}} -200 {k * 30} 0 0 {{name=p{k + 1} lab={port}}}")
-        column = {group: k for k, group in enumerate(GROUPS)}
-        rows = dict.fromkeys(GROUPS, 0)
-        for group, title in GROUPS.items():
+        column = {group: k for k, group in enumerate(self.groups)}
+        rows = dict.fromkeys(self.groups, 0)
+        for group, title in self.groups.items():
             lines.append(f"T {{{title}}} {column[group] * 300} -80 0 0 0.4 0.4 {{}}")
 
         for group, name, kind, drain, gate, source, bulk, params in self.devices:
@@ -85,7 +89,9 @@ class Schematic:
             rows[group] += 1
             actual = self.kind(kind)
             values = [("l", params["l"]), ("w", params["w"]), ("ng", params.get("ng", 1)), ("m", params.get("m", 1))]
-            text = " ".join(f'{key}="{value}"' if "tcleval" in str(value) else f"{key}={value}" for key, value in values)
+            # tcleval sizes and subcircuit expressions in quotes must reach the netlist whole
+            text = " ".join(f'{key}="{value}"' if "tcleval" in str(value) or "'" in str(value) else f"{key}={value}"
+                            for key, value in values)
             lines.append(f"C {{sg13g2_pr/sg13_lv_{actual}.sym}} {x} {y} 0 0 "
                          f"{{name={name} {text} model=sg13_lv_{actual} spiceprefix=X}}")
             # drain above the symbol for NMOS and below it for PMOS
@@ -103,7 +109,7 @@ class Schematic:
             lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} {text} model={model} spiceprefix=X m=1{body}}}")
             label(x, y - 30, plus, False)
             label(x, y + 30, minus, False)
-        lines.append(f"T {{{NOTE}}} -200 -160 0 0 0.3 0.3 {{}}")
+        lines.append(f"T {{{self.note}}} -200 -160 0 0 0.3 0.3 {{}}")
         return "\n".join(lines) + "\n"
 
 

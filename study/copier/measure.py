@@ -159,6 +159,24 @@ def settling(times, values, start, end, direction, band=20e-9, fraction=0.1, fla
     return crossing - start, final, initial
 
 
+def passing(times, values, start, level, direction):
+    """Interpolated time after start at which the waveform first passes level in the given direction."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction '{direction}' is neither rise nor fall")
+    if len(times) != len(values):
+        raise MeasureError("time and value lists differ in length")
+    sign = 1 if direction == "rise" else -1
+    points = [(t, sign * (v - level)) for t, v in zip(times, values) if t >= start]
+    if len(points) < 2:
+        raise MeasureError(f"no data after {start:g} s")
+    if points[0][1] >= 0:
+        raise MeasureError(f"the waveform is already past {level:.4g} at {start:g} s")
+    for (a, u), (b, v) in zip(points, points[1:]):
+        if v >= 0:
+            return a + (b - a) * -u / (v - u)
+    raise MeasureError(f"undecided: the waveform never passes {level:.4g} after {start:g} s")
+
+
 def excursion(times, values, start, end, offset=0.1, fraction=0.1):
     """Lowest and highest value in the window, and the time spent more than offset below and above its final value."""
     span_times, span_values = window(times, values, start, end)

@@ -35,6 +35,7 @@ VDD = 1.2
 VSET = 0.6  # IOUT, the copies and the scaler drains
 IREF = 8e-6
 FULL_SCALE = 8e-6
+FOLD = 1e-6  # IF
 COPIES = 7
 SCALER_REFERENCE = 32  # quarter units
 PORTS = ["VDD", "VSS", "IIN", "IOUT", "BIAS"] + [f"C{k}" for k in range(1, COPIES + 1)]
@@ -407,12 +408,22 @@ def step_figures(tables, timing, dut):
     }
 
 
+def fold_figures(tables, timing, dut):
+    """When IX passes fold 1 on the falling step and fold 7 on the rising one, for the comparator's budget."""
+    rise, fall, _ = timing
+    times, columns = tables["step"]
+    current = [dut.ix_sign * value for value in columns[dut.ix]]
+    fold1 = measure.passing(times, current, fall + EDGE / 2, 1 * FOLD, "fall") - (fall + EDGE / 2)
+    fold7 = measure.passing(times, current, rise + EDGE / 2, 7 * FOLD, "rise") - (rise + EDGE / 2)
+    return {"fold1_fall_ns": fold1 * 1e9, "fold7_rise_ns": fold7 * 1e9}
+
+
 def step_run(study, form, corner, folder):
     dut = form_dut(form, study.sizes, study.netlists[form.name])
     deck, timing = step_deck(f"copier study, step, {form.name}, {corner}", corner, dut, 0.0, FULL_SCALE,
                              STEP_WINDOW[form.regulated])
     _, tables = simulate(folder, deck)
-    return step_figures(tables, timing, dut)
+    return step_figures(tables, timing, dut) | fold_figures(tables, timing, dut)
 
 
 # LOOP BENCH
@@ -655,6 +666,7 @@ def collect(tasks, outcomes):
 # figure, unit label, True where the greatest value is the worst
 ROWS = {
     "step": [("settle_rise_ns", "ns", True), ("settle_fall_ns", "ns", True),
+             ("fold1_fall_ns", "ns", True), ("fold7_rise_ns", "ns", True),
              ("x_lowest_v", "V", False), ("x_below_ns", "ns", True),
              ("x_highest_v", "V", True), ("x_above_ns", "ns", True)],
     "loop": [(f"{figure}_{current * 1e6:g}ua", unit, greatest) for current in LOOP_CURRENTS
@@ -701,6 +713,10 @@ def summary(results):
             for figure, unit, greatest in ROWS[bench]:
                 if not good:
                     rows.append([bench, figure, name, "failed", "", "", count])
+                    continue
+                # a figure added to a bench after a form was last run is shown as not run for that form
+                if not any(figure in figures for figures in good.values()):
+                    rows.append([bench, figure, name, "not run", "", "", count])
                     continue
                 values = {corner: figures[figure] for corner, figures in good.items()}
                 if greatest is None:
