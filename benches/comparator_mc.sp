@@ -28,6 +28,7 @@ Rforce7 n7 sp 1e15
 X7 vdds7 vddc7 0 vssl7 gc gl sp nb n7 t7 tb7 comparator k=7
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -45,6 +45,7 @@ X1 vdd vdd 0 0 gc gl sp nb n1 t1 tb1 comparator k=1
 X7 vdd vdd 0 0 gc gl sp nb n7 t7 tb7 comparator k=7
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

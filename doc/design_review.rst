@@ -126,8 +126,11 @@ Review of the plan
      - medium
      - The scaler is built from quarter units of IF/4. The reference has 32,
        leg k has 2k and each IY has 4.
-     - planned: the centroid test of the mirror array and the prims row
-       array_ratio_error.
+     - tests/generators.test, mirror_array.centroid_scaler: every device of
+       the scaler (reference 32, legs of 2k + 4, fold units of 4) has its
+       centroid at the array centre within the 5 nm grid, and an odd count
+       for two devices is rejected (mirror_array.odd_two_past). The prims row
+       array_ratio_error on the extracted scaler cell.
    * - DR-9
      - The kit spreads width by 4 nm and length by 2 nm per instance, and
        this spread does not shrink with area. A 4/15 um copy shows 0.42 %
@@ -306,9 +309,13 @@ models, found five cases. The fixes are in the plan.
        ff, 125 C and 1.2 V, and 44 nA at 1.32 V.
      - high
      - A slow loop holds the scaler reference drain at the set point of X.
-     - planned: the mirror array bench at the set point, the folder8 dc
-       bench and the crossing runs. The copier study's Monte Carlo bench
-       holds the scaler reference drain at 0.6 V with an ideal loop.
+     - The array bench (prims row array_ratio_error) holds the scaler
+       reference drain and every output at 0.6 V, the reference through an
+       ideal loop on the gate line. The copier study's Monte Carlo bench does
+       the same.
+
+       planned: the folder8 dc bench and the crossing runs, with the slow
+       loop drawn.
    * - DR-19
      - Fold k compares (k + 2) uA in input terms, so folds 5 to 7 sat at 3.8
        to 3.0 sigma, and about one fixed seed in eight would fail the

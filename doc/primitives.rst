@@ -114,3 +114,82 @@ row would leave some of the active farther from the ties below and above. A row 
 then at most 38.02 um high, and a wider ``w`` is rejected with the rule's name. The proc returns the pins ``IN``, ``OUT1`` to
 ``OUTN`` (on Metal4), ``VSS`` and ``VDD`` (the Metal1 rails of the two rings), the
 ``rings`` and the ``bbox``.
+
+mirror_array
+============
+
+A ratioed mirror of equal units, one finger each, with one gate line and one source
+rail. Every device's units sit in point-symmetric pairs about the array centre, so the
+centroid of every device is the centre. The pairs are taken in rows from the bottom,
+and each goes to the device whose share of the pairs so far lags most behind its share
+of the whole, which spreads every device over the array. A dummy ends every row, and
+an array of more than one row has a dummy row above and below. Those dummies have
+source, drain and gate tied. A spare site inside the grid (when the units do not fill
+it) is a unit with its drain tied to its source and its gate on the gate line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - limit
+   * - ``type``
+     - ``n`` or ``p``
+     -
+   * - ``unit``
+     - ``{w l}`` of one unit, checked as a device of one finger
+     - as ``device``, and the active must stay within 20 um of the ties between the
+       rows with a drain track for every device (LU.a, LU.b)
+   * - ``devices``
+     - pairs of name and unit count, ``{REF 32 L1 6 ...}``; the names become pins
+     - a letter and then letters and digits, each name once, counts of 1 or more.
+       At most one device may have an odd count, and then the grid needs an odd
+       number of rows, because only one device can own the centre site
+   * - ``rows``
+     - number of rows of units, default 1
+     - 1 to the number of units
+   * - ``x``, ``y``
+     - lower left corner of the first dummy's diffusion
+     - on the grid
+
+The columns are the units over the rows, rounded up, and one more where the centre
+site must exist for an odd device or for an odd number of spares. Above each row
+runs one Metal3 drain track for each device in the row, which the units reach on
+Metal2, and every track runs right, out of the ring, to a Metal4 trunk of its device.
+The gate lines are Metal1 along the rows, joined by a Metal2 trunk at the left. The
+source rails are Metal1 and meet the ring's rails. A substrate ring (``n``) or n-well
+ring (``p``) surrounds the array, with a tie strap between every two rows. The proc
+returns one Metal4 pin for each device, ``G`` (Metal2), ``VSS`` or ``VDD`` (the ring's
+Metal1 rail), ``bbox``, ``ring``, ``layout`` (the grid with its dummies), ``units``
+(the centre of every unit of every device) and ``centre`` (the mean of all sites).
+``mirror_array_map`` turns ``layout`` into the text map that cells/scaler.map holds.
+
+tests/generators.test checks the centroid of every device of the scaler and of smaller
+arrays (one odd device, spare sites, one row) against the centre within the 5 nm grid,
+that a unit moved by one grid step is caught, that no scaler device keeps all its units
+in one row, and each limit just inside and just past.
+
+The scaler (cells/scaler.tcl) is the folder's NMOS scaler as a test cell: quarter units
+of 2/40 um from the sizing table in four segments, the reference of 32 units, leg k of
+2k + 4 units (the four that balance the copy's half of the keep-alive included) and
+seven fold units of 4, in 8 rows of 18. Its schematic, schematics/scaler.spice, is
+written by schematics/draw_scaler.py from the same device list and the sizing table,
+apart from the layout code, with every dummy as its own chain of segments. The array
+bench (benches/array.sp) feeds 8 uA into REF, holds its drain at 0.6 V with an ideal
+loop on G, holds every output at 0.6 V and prints the error of each output against its
+multiple of the reference (prims row array_ratio_error, 0.2 %). tests/test_array_bench.sh
+runs the bench on ideal stand-ins with known errors.
+
+In `signoff run signoff/prims.toml` on this commit the scaler is clean in drc and lvs,
+its extraction passes, its unit map equals the committed one, and array_ratio_error is
+at most 0.000198 % at the five corners (ff_125 worst) against 0.2 %. The spacing fault
+(tests/faults/mirror_array_spacing.patch, units 400 nm closer) fails drc as it must.
+The cell covers 104,440 um2. Its wiring is extracted as capacitance only, because
+Magic's resistance extraction of its 800 gates ran past 11 minutes of one core and was
+stopped. The figure therefore leaves out the drop along the Metal1 source rails. Each row
+carries about 4.5 uA on a rail 0.98 um wide and about 840 um long, fed from both ends,
+which with the kit's 0.110 Ohm per square for Metal1 (RSH_RES_METAL1) gives about
+0.05 mV at the middle of a row by hand. No run has measured it. At a gm/Id near 20 per
+volt that moves a unit at the middle by about 0.1 %, and the point symmetry cancels only
+part of it, so the row is met on this extraction and not yet shown with the rails'
+resistance.

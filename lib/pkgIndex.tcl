@@ -1,5 +1,5 @@
 package ifneeded kurfold 0.1 [list apply {{dir} {
-    foreach file {rules draw device guard_ring cascode_mirror} {
+    foreach file {rules draw device guard_ring cascode_mirror mirror_array} {
         source [file join $dir $file.tcl]
     }
     package provide kurfold 0.1

@@ -240,4 +240,111 @@ test cascode_mirror.type_past {no such mirror} -body {
     rejected [list kurfold::cascode_mirror [dict replace $small type q]] "*type 'q'*"
 } -result rejected
 
+# MIRROR ARRAY
+set scaler_devices {REF 32 L1 6 L2 8 L3 10 L4 12 L5 14 L6 16 L7 18 Y1 4 Y2 4 Y3 4 Y4 4 Y5 4 Y6 4 Y7 4}
+set pair [dict create type n unit {w 1 l 1} devices {A 4 B 2} rows 2]
+
+# Largest distance in nm of any device's centroid from the centre of all sites
+proc centroid_offset {pins} {
+    lassign [dict get $pins centre] cx cy
+    set worst 0
+    dict for {name sites} [dict get $pins units] {
+        set sx 0.0
+        set sy 0.0
+        foreach site $sites {
+            set sx [expr {$sx + [lindex $site 0]}]
+            set sy [expr {$sy + [lindex $site 1]}]
+        }
+        set count [llength $sites]
+        set worst [expr {max($worst, abs($sx / $count - $cx), abs($sy / $count - $cy))}]
+    }
+    return $worst
+}
+
+proc centred {params} {
+    fresh
+    set pins [kurfold::mirror_array $params]
+    puts [kurfold::mirror_array_map [dict get $pins layout]]
+    set offset [centroid_offset $pins]
+    if {$offset > [kurfold::rules::rule grid]} {
+        return "centroid $offset nm from the centre"
+    }
+    return centred
+}
+
+test mirror_array.centroid_scaler {every device of the scaler has its centroid at the centre} -body {
+    centred [dict create type n unit {w 2 l 40} devices $scaler_devices rows 8]
+} -result centred
+test mirror_array.centroid_one_odd {one odd device takes the centre site of three rows} -body {
+    centred [dict create type n unit {w 1 l 1} devices {A 3 B 4 C 2} rows 3]
+} -result centred
+test mirror_array.centroid_spare {an odd number of spare sites leaves the centre to a spare} -body {
+    centred [dict create type p unit {w 1 l 1} devices {A 4 B 4} rows 3]
+} -result centred
+test mirror_array.centroid_one_row {one row, no ring of dummies} -body {
+    centred [dict create type n unit {w 1 l 1} devices {A 2 B 6} rows 1]
+} -result centred
+test mirror_array.centroid_check {a unit moved by one grid step puts its device off the centre} -body {
+    fresh
+    set pins [kurfold::mirror_array $pair]
+    set units [dict get $pins units]
+    set sites [dict get $units B]
+    lset sites 0 0 [expr {[lindex $sites 0 0] + 2 * [kurfold::rules::rule grid] * [llength $sites]}]
+    dict set pins units [dict replace $units B $sites]
+    expr {[centroid_offset $pins] > [kurfold::rules::rule grid]}
+} -result 1
+test mirror_array.place_spread {no device of the scaler keeps all its units in one row} -body {
+    set c [kurfold::mirror_array_check [dict create type n unit {w 2 l 40} devices $scaler_devices rows 8]]
+    set grid [kurfold::mirror_array_place $c]
+    set bunched {}
+    foreach {name count} $scaler_devices {
+        set rows 0
+        foreach row $grid {
+            if {$name in $row} {
+                incr rows
+            }
+        }
+        if {$rows < 2} {
+            lappend bunched $name
+        }
+    }
+    set bunched
+} -result {}
+test mirror_array.odd_two_past {two odd devices, the second one named} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair devices {A 3 B 5}]] "*device 'B' has an odd unit count, and so has 'A'*no common centroid*"
+} -result rejected
+test mirror_array.odd_even_rows_past {one odd device in two rows} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair devices {A 3 B 4}]] "*device 'A' has an odd unit count*not 2*"
+} -result rejected
+test mirror_array.rows_inside {as many rows as units} -body {
+    drawn [list kurfold::mirror_array [dict replace $pair rows 6]]
+} -result drawn
+test mirror_array.rows_past {one row more than units} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair rows 7]] "*rows '7'*1 to the 6 units*"
+} -result rejected
+test mirror_array.count_past {a device of no units} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair devices {A 4 B 0}]] "*device 'B' has unit count '0'*"
+} -result rejected
+test mirror_array.name_past {a device name that is no pin name} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair devices {A 4 2B 2}]] "*device name '2B'*"
+} -result rejected
+test mirror_array.name_twice {a device named twice} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair devices {A 4 A 2}]] "*device 'A' is named twice*"
+} -result rejected
+test mirror_array.devices_past {a name without a count} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair devices {A 4 B}]] "*pairs of name and unit count*"
+} -result rejected
+test mirror_array.unit_past {a unit below the smallest finger, checked before anything is drawn} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair unit {w 0.335 l 1}]] "*w 0.335 um*"
+} -result rejected
+test mirror_array.lu_inside {the widest unit that keeps its active within 20 um of a tie with two tracks} -body {
+    drawn [list kurfold::mirror_array [dict replace $pair unit {w 35.85 l 1}]]
+} -result drawn
+test mirror_array.lu_past {a unit 5 nm wider} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair unit {w 35.855 l 1}]] "*unit w 35.855 um with 2 drain tracks*20.0 um*(LU.b)*"
+} -result rejected
+test mirror_array.key_past {a parameter the generator does not know} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair ratio 2]] "*no parameter 'ratio'*"
+} -result rejected
+
 cleanupTests

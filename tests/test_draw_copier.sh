@@ -43,3 +43,10 @@ if python3 "$root/xschem/draw_comparator.py" --check --sizes "$work/unit5.tcl" >
 else
     echo "ok draw_copier.comparator_leg_follows_table"
 fi
+
+# SCALER SCHEMATIC
+if python3 "$root/schematics/draw_scaler.py" --check; then
+    echo "ok draw_copier.scaler_schematic_matches"
+else
+    echo "not ok draw_copier.scaler_schematic_matches"
+fi
