@@ -6,7 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SCHEMATICS := copier_p copier_n
 NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/comparator.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
-CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall scaler
+CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall scaler nmirror_array
 GDS := $(CELLS:%=build/gds/%.gds)
 LIB := $(wildcard lib/*.tcl)
 CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))

@@ -148,6 +148,10 @@ it) is a unit with its drain tied to its source and its gate on the gate line.
    * - ``rows``
      - number of rows of units, default 1
      - 1 to the number of units
+   * - ``cascode``
+     - ``{w l}`` of a cascode finger, optional; each device then gets a cascode of one
+       finger for each of its units
+     - as ``device``, within 20 um of the ties with a track zone on either side
    * - ``x``, ``y``
      - lower left corner of the first dummy's diffusion
      - on the grid
@@ -164,6 +168,16 @@ Metal1 rail), ``bbox``, ``ring``, ``layout`` (the grid with its dummies), ``unit
 (the centre of every unit of every device) and ``centre`` (the mean of all sites).
 ``mirror_array_map`` turns ``layout`` into the text map that cells/scaler.map holds.
 
+With ``cascode`` the cascodes stand in one row below the array, in the same ring, in the
+order of the devices. The array's trunk of a device then carries the cascode's source,
+reached by a Metal3 track below the cascode row, and the device's pin is a Metal4 trunk
+of its own, reached from the cascode's drain by a track above the row. The cascode gates
+form one Metal1 line with the pin ``CAS`` (Metal2) at the left. cells/nmirror_array.tcl
+draws a small cascoded array (4 : 2 : 6 units of 1/2 um under cascodes of 1/0.5 um),
+which is clean in drc and lvs in the prims sign-off. No bench measures it, because the
+scaler is the array that the folder uses, and the folder's legs have no headroom for a
+cascode at a 0.45 V set point.
+
 tests/generators.test checks the centroid of every device of the scaler and of smaller
 arrays (one odd device, spare sites, one row) against the centre within the 5 nm grid,
 that a unit moved by one grid step is caught, that no scaler device keeps all its units
@@ -172,7 +186,9 @@ in one row, and each limit just inside and just past.
 The scaler (cells/scaler.tcl) is the folder's NMOS scaler as a test cell: quarter units
 of 2/40 um from the sizing table in four segments, the reference of 32 units, leg k of
 2k + 4 units (the four that balance the copy's half of the keep-alive included) and
-seven fold units of 4, in 8 rows of 18. Its schematic, schematics/scaler.spice, is
+seven fold units of 4, in 8 rows of 18. Because the copier study chose the PMOS copier,
+the scaler is NMOS and sits in a substrate ring, where the PMOS scaler of the NMOS copier
+would have had an n-well ring. Its schematic, schematics/scaler.spice, is
 written by schematics/draw_scaler.py from the same device list and the sizing table,
 apart from the layout code, with every dummy as its own chain of segments. The array
 bench (benches/array.sp) feeds 8 uA into REF, holds its drain at 0.6 V with an ideal

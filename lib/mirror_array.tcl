@@ -14,7 +14,7 @@ namespace eval kurfold {
     # so each device's centroid is the centre. Dummies end every row, and a ring of dummy rows
     # surrounds an array of more than one row.
     proc mirror_array_check {params} {
-        require_keys mirror_array $params {type unit devices rows x y}
+        require_keys mirror_array $params {type unit devices rows cascode x y}
         foreach key {type unit devices} {
             if {![dict exists $params $key]} {
                 error "kurfold: mirror_array needs parameter '$key'"
@@ -86,10 +86,23 @@ namespace eval kurfold {
         if {[farthest [list [list 0 $w]] $lower $upper] > [rules::rule $rule]} {
             error "kurfold: unit w [expr {$w / 1000.0}] um with [llength $names] drain tracks puts active more than [expr {[rules::rule $rule] / 1000.0}] um from the ties between the rows ([rules::rulename $rule])"
         }
+        # The cascodes sit in one row below the array, with the tracks of their sources below
+        # them and those of their drains above, so both sides of the row are track zones
+        set cascode {}
+        if {[dict exists $params cascode]} {
+            set cascode [device_check [dict merge [dict get $params cascode] \
+                [list type [dict get $params type] nf 1]]]
+            set wc [dict get $cascode w]
+            set lower [expr {-$array_clear - ([llength $names] - 1) * $array_pitch - 150 - 980}]
+            set upper [expr {$wc + $array_track + ([llength $names] - 1) * $array_pitch + 150 + $array_clear}]
+            if {[farthest [list [list 0 $wc]] $lower $upper] > [rules::rule $rule]} {
+                error "kurfold: cascode w [expr {$wc / 1000.0}] um with [llength $names] tracks on each side puts active more than [expr {[rules::rule $rule] / 1000.0}] um from the ties ([rules::rulename $rule])"
+            }
+        }
         set x [to_nm x [expr {[dict exists $params x] ? [dict get $params x] : 0}]]
         set y [to_nm y [expr {[dict exists $params y] ? [dict get $params y] : 0}]]
         return [dict create type [dict get $params type] unit $unit devices $devices names $names \
-            total $total rows $rows columns $columns x $x y $y]
+            total $total rows $rows columns $columns cascode $cascode x $x y $y]
     }
 
     # Grid of device names, row 0 at the bottom; "" is a spare site, drawn as a dummy.
@@ -191,10 +204,61 @@ namespace eval kurfold {
         set left [expr {$gate_trunk - 150 - $clear}]
         set right [expr {$x0 + [llength [lindex $layout 0]] * $pitch_x - $array_gap + $clear}]
         set bottom [expr {$y0 - $array_bus - $clear}]
+        set straps {}
+
+        # CASCODES
+        # One device of count fingers for each array device, in a row below the array. Its
+        # source track lies below the row and its drain track above it.
+        set cascode [dict get $c cascode]
+        set source_ends {}
+        set output_ends {}
+        if {$cascode ne ""} {
+            set wc [dict get $cascode w]
+            set count [llength $names]
+            set yc [expr {$bottom + $clear + 150 + ($count - 1) * $array_pitch + 980}]
+            set x $x0
+            set gate_first ""
+            set t 0
+            foreach {name units_of} [dict get $c devices] {
+                set drawn [device_draw [dict merge $cascode [list nf $units_of x $x y $yc]]]
+                lassign [dict get $drawn S] layer sx1 sy1 sx2 sy2
+                set sx [expr {$sx1 + 110}]
+                set st [expr {$sy1 - 500 - $t * $array_pitch}]
+                via m1 $sx [expr {($sy1 + $sy2) / 2}]
+                paint m2 [expr {$sx - 150}] [expr {$st - 150}] [expr {$sx + 150}] [expr {($sy1 + $sy2) / 2}]
+                via m2 $sx $st
+                dict set source_ends $name [list $sx $st]
+                lassign [dict get $drawn D] layer dx1 dy1 dx2 dy2
+                set dx [expr {$dx1 + 150}]
+                set ot [expr {$yc + $wc + $array_track + $t * $array_pitch}]
+                paint m2 [expr {$dx - 150}] $dy1 [expr {$dx + 150}] [expr {$ot + 150}]
+                via m2 $dx $ot
+                dict set output_ends $name [list $dx $ot]
+                if {$gate_first eq ""} {
+                    set gate_first [dict get $drawn G]
+                }
+                set gate_last [dict get $drawn G]
+                set x [expr {[lindex [dict get $drawn bbox] 2] + $array_gap}]
+                incr t
+            }
+            set right [expr {max($right, $x - $array_gap + $clear)}]
+
+            # gate line and its stub to the left, the CAS pin
+            lassign $gate_first layer cx1 cy1
+            lassign $gate_last layer lx1 ly1 cx2 cy2
+            paint m1 $cx1 $cy1 $cx2 $cy2
+            set cy [expr {($cy1 + $cy2) / 2}]
+            via m1 [expr {$cx1 + 150}] $cy
+            paint m2 [expr {$gate_trunk - 150}] [expr {$cy - 150}] [expr {$cx1 + 150}] [expr {$cy + 150}]
+            set cascode_pin [list m2 [expr {$gate_trunk - 150}] [expr {$cy - 150}] [expr {$gate_trunk + 450}] [expr {$cy + 150}]]
+
+            set top [expr {$yc + $wc + $array_track + ($count - 1) * $array_pitch + 150}]
+            lappend straps [expr {$top + $array_strap}]
+            set y0 [expr {$top + $strap_step + $array_bus}]
+        }
 
         # UNITS
         set units {}
-        set straps {}
         set track_ends {}
         set gate_lines {}
         set y [expr {$y0}]
@@ -215,13 +279,15 @@ namespace eval kurfold {
                 lappend sites $centre
                 lassign [dict get $drawn S] layer sx1
                 set dx2 [expr {[lindex [dict get $drawn D] 1] + 150 + 30}]
+                # the tie starts at the drain via's pad, so that no notch is left between them
+                set tie [expr {min($y + $w - 320, $y + $w / 2 - 150)}]
                 if {$name eq "."} {
                     # dummy: source, drain and gate tied together on Metal1
                     lassign [dict get $drawn G] layer gx1 gy1 gx2 gy2
-                    paint m1 $sx1 [expr {$y + $w - 320}] [expr {max($dx2, $gx2)}] $gy2
+                    paint m1 $sx1 $tie [expr {max($dx2, $gx2)}] $gy2
                 } elseif {$name eq ""} {
                     # spare: drain tied to source below the gate line
-                    paint m1 $sx1 [expr {$y + $w - 320}] $dx2 [expr {$y + $w - 20}]
+                    paint m1 $sx1 $tie $dx2 [expr {$y + $w - 20}]
                     if {$first eq ""} {
                         set first $drawn
                     }
@@ -283,6 +349,12 @@ namespace eval kurfold {
         set pins [dict create]
         foreach name $names {
             set ys {}
+            if {[dict exists $source_ends $name]} {
+                lassign [dict get $source_ends $name] sx st
+                paint m3 [expr {$sx - 150}] [expr {$st - 150}] [expr {$trunk_x + 150}] [expr {$st + 150}]
+                via m3 $trunk_x $st
+                lappend ys $st
+            }
             dict for {key end} $track_ends {
                 lassign [split $key ,] row owner
                 if {$owner ne $name} {
@@ -299,6 +371,20 @@ namespace eval kurfold {
             paint m4 [expr {$trunk_x - 150}] $y1 [expr {$trunk_x + 150}] $y2
             dict set pins $name [list m4 [expr {$trunk_x - 150}] [expr {$y2 - 600}] [expr {$trunk_x + 150}] $y2]
             incr trunk_x 700
+        }
+        foreach name $names {
+            if {![dict exists $output_ends $name]} {
+                continue
+            }
+            lassign [dict get $output_ends $name] dx ot
+            paint m3 [expr {$dx - 150}] [expr {$ot - 150}] [expr {$trunk_x + 150}] [expr {$ot + 150}]
+            via m3 $trunk_x $ot
+            paint m4 [expr {$trunk_x - 150}] [expr {$ot - 150}] [expr {$trunk_x + 150}] [expr {$ot + 850}]
+            dict set pins $name [list m4 [expr {$trunk_x - 150}] [expr {$ot + 250}] [expr {$trunk_x + 150}] [expr {$ot + 850}]]
+            incr trunk_x 700
+        }
+        if {$cascode ne ""} {
+            dict set pins CAS $cascode_pin
         }
 
         # PINS

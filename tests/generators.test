@@ -343,6 +343,20 @@ test mirror_array.lu_inside {the widest unit that keeps its active within 20 um 
 test mirror_array.lu_past {a unit 5 nm wider} -body {
     rejected [list kurfold::mirror_array [dict replace $pair unit {w 35.855 l 1}]] "*unit w 35.855 um with 2 drain tracks*20.0 um*(LU.b)*"
 } -result rejected
+test mirror_array.cascode_drawn {a cascode under every device, with the CAS pin} -body {
+    fresh
+    set pins [kurfold::mirror_array [dict replace $pair cascode {w 1 l 0.5}]]
+    expr {[dict exists $pins CAS] && [dict exists $pins A] && [dict exists $pins B]}
+} -result 1
+test mirror_array.cascode_past {a cascode below the smallest finger, checked before anything is drawn} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair cascode {w 0.335 l 0.5}]] "*w 0.335 um*"
+} -result rejected
+test mirror_array.cascode_lu_inside {the widest cascode that keeps its active within 20 um of a tie with two tracks each side} -body {
+    drawn [list kurfold::mirror_array [dict replace $pair cascode {w 35.32 l 0.5}]]
+} -result drawn
+test mirror_array.cascode_lu_past {a cascode 5 nm wider} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair cascode {w 35.325 l 0.5}]] "*cascode w 35.325 um with 2 tracks on each side*(LU.b)*"
+} -result rejected
 test mirror_array.key_past {a parameter the generator does not know} -body {
     rejected [list kurfold::mirror_array [dict replace $pair ratio 2]] "*no parameter 'ratio'*"
 } -result rejected
