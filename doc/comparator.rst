@@ -253,7 +253,7 @@ versions of xschem/draw_comparator.py and were not kept.
      - falling recovery
      - rising recovery
    * - pair 1 / 0.5 um, PMOS mirrors 0.5 / 1 um, NMOS mirrors 0.3 / 0.5 um,
-       no bleeds
+       no bleeds, second stage twice as wide
      - 14.9 nA (6 samples)
      - 71.3 to 79.7 ns
      - 46.3 to 56.6 ns
