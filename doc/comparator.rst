@@ -8,9 +8,10 @@ copier (copier_p, PMOS, half scale) sources its current and scaler leg k
 keep-alive. The copy matches the reference only with its drain at the set
 point of node X, so the comparator decides when the node passes the set point
 SP, at any supply, and not when it passes VDD/2. The first stage is a
-differential pair referred to SP, its decision output is a second stage with a
-full swing, and a clamp driven from the first stage holds the node just below
-SP while the leg wins. An inverter chain gives Tk and its complement.
+differential pair referred to SP with two mirror outputs. One drives a second
+stage with a full swing, which decides. The other drives a clamp that holds the
+node just below SP while the leg wins. An inverter chain gives Tk and its
+complement.
 
 The schematic is xschem/comparator.sch, drawn by xschem/draw_comparator.py,
 which takes the copy and leg sizes from the sizing table. `make netlists`
@@ -42,10 +43,16 @@ Circuit
      - PMOS 1 / 1 um, NMOS 0.15 / 10 um
      - diode loads of the pair, each with a bleed of about 9 nA so that
        neither diode starts from cut-off
-   * - P1m, N3, P2o, N3o
+   * - P1m, N3, P2d, N3d
      - PMOS 1 / 1 um, NMOS 0.6 / 0.5 um
-     - mirrors of the two halves onto OUT: OUT rises when the node is below
-       SP and sits near the diode voltage of N3 when the pair is balanced
+     - mirrors of the two halves onto OUTD, the decision output: OUTD rises
+       when the node is below SP and sits at the diode voltage of N3 when the
+       pair is balanced
+   * - P2o, N3o, Mco
+     - PMOS 1 / 1 um, NMOS 0.9 / 0.5 um, gate 3 / 1.5 um
+     - the clamp's output OUT. N3o sinks 1.5 times as hard as N3d, so OUT is
+       low before OUTD switches, and OUTD is high wherever the clamp holds the
+       node. The gate of Mco makes OUT the clamp loop's dominant pole.
    * - Mcl
      - NMOS 0.5 / 0.3 um
      - clamp, a follower from VDD with its gate on OUT and its source on the
@@ -53,7 +60,7 @@ Circuit
    * - P1x, Mx
      - PMOS 1 / 1 um, NMOS 0.6 / 0.5 um
      - second stage. Mx is a copy of N3 and P1x of P1, so Mx switches where
-       OUT sits with the pair balanced, and OUT2 swings from rail to rail.
+       OUTD sits with the pair balanced, and OUT2 swings from rail to rail.
    * - I1 to I3
      - 0.15 / 2 um, 0.15 / 1.5 um
      - inverter chain. I1 is long to hold its current down while OUT2 passes
@@ -66,17 +73,17 @@ the leg and the stages apart.
 
 With the input below fold k the leg wins. The node falls, OUT rises and the
 clamp sources the difference. In the DC state at zero input the node sits
-18 mV to 256 mV below SP (the deepest at VDD = 1.08 V with SP = 0.75 V, where
-OUT cannot rise far enough above the node), so the leg stays saturated. Because N3o mirrors N3, OUT is near
-N3's diode voltage, about 0.3 V, when the pair is balanced, and the clamp,
-whose source sits at SP, is off there. As the copy current rises through the
-leg current, the clamp current falls to zero, the node passes SP, OUT falls
+37 mV to 261 mV below SP (the deepest at VDD = 1.08 V with SP = 0.75 V, where
+OUT cannot rise far enough above the node), so the leg stays saturated. With the
+pair balanced OUTD sits at N3's diode voltage, about 0.3 V, and OUT lower still,
+so the clamp, whose source sits at SP, is off there. As the copy current rises through the
+leg current, the clamp current falls to zero, the node passes SP, OUTD falls
 through the threshold of Mx, and OUT2 rises. Above the fold the copy wins, and
 the node rises to near VDD with the copy in triode.
 
 OUT2 is driven to a rail in either decided state, so that no inverter of the
 chain conducts (DR-20). The bench measures the stage current in both states,
-0.21 uA to 0.68 uA over all cases (table below), which is the pair's tail, the
+0.25 uA to 0.83 uA over all cases (table below), which is the pair's tail, the
 mirrors and the second stage.
 
 Benches
@@ -158,28 +165,28 @@ SIGNOFF OPEN with the comparator rows open under prims:spec:comparator_*.
    * - tt_27
      - 9 of 9
      - 0.80 nA
-     - 0.513 uA
-     - 2.42 uA
+     - 0.606 uA
+     - 2.51 uA
    * - ss_m25
      - 9 of 9
      - 0.30 nA
-     - 0.379 uA
-     - 0.90 uA
+     - 0.423 uA
+     - 0.97 uA
    * - ff_125
      - 8 of 9
      - 2.70 nA
-     - 0.683 uA
-     - 2.82 uA
+     - 0.834 uA
+     - 2.95 uA
    * - sf_125
      - 8 of 9
      - 1.40 nA
-     - 0.494 uA
-     - 1.80 uA
+     - 0.587 uA
+     - 1.95 uA
    * - fs_m25
      - 9 of 9
      - 0.80 nA
-     - 0.570 uA
-     - 1.36 uA
+     - 0.679 uA
+     - 1.48 uA
 
 The decision error stays within 2.7 nA of node current (5.4 nA in input
 terms) at every supply and set point that ran, including VDD = 1.08 V, which
@@ -201,29 +208,52 @@ and IX of the copier run out of the same headroom in that case.
      - fold 7, rising
      - lowest node, fold 1 / fold 7
    * - tt_27
-     - 77.8 ns
-     - 59.5 ns
-     - 0.193 V / 0.123 V
+     - 78.4 ns
+     - 62.6 ns
+     - 0.133 V / 0.075 V
    * - ss_m25
      - 80.9 ns
-     - 69.1 ns
-     - 0.155 V / 0.095 V
+     - 74.2 ns
+     - 0.102 V / 0.050 V
    * - ff_125
-     - 78.7 ns
-     - 58.3 ns
-     - 0.251 V / 0.172 V
+     - 80.0 ns
+     - 62.9 ns
+     - 0.188 V / 0.117 V
    * - sf_125
-     - 83.6 ns
-     - 66.7 ns
-     - 0.239 V / 0.163 V
+     - 85.1 ns
+     - 71.4 ns
+     - 0.176 V / 0.105 V
    * - fs_m25
-     - 73.9 ns
-     - 54.3 ns
-     - 0.180 V / 0.106 V
+     - 74.2 ns
+     - 56.2 ns
+     - 0.115 V / 0.064 V
 
-The Monte Carlo gave a sigma of 11.99 nA in input terms over 200 samples
-(mean -1.5 nA). One sample (60) needed ngspice's transient fallback for the
+The Monte Carlo gave a sigma of 11.57 nA in input terms over 200 samples
+(mean -1.3 nA). One sample (49) needed ngspice's transient fallback for the
 first point of a sweep, and signoff notes it.
+
+Clamp loop
+==========
+
+The clamp, the pair and OUT form a loop that holds the node below SP while the
+leg wins. study/comparator/loop.py breaks it at the clamp's gate and measures
+the loop gain by Tian's method (the copier study's tested measure.tian and
+loop_figures), at 1.2 V and SP = 0.6 V, at zero input and with the copy 50 nA
+below the leg, for folds 1 and 7 at the five corners. It runs outside CI;
+tests/test_comparator_loop.py checks how it breaks the netlist. On the kept
+design (`python3 study/comparator/loop.py --jobs 3`, 20 runs, build/run/comparator_loop)
+the phase margin is 48.3 to 71.2 degrees, the least just below the fold at
+ss_m25, with unity gain at 3.8 to 6.8 MHz.
+
+Without Mco the same run gave -4.5 to +6.1 degrees just below the fold, where
+the clamp carries only 50 nA and the node's pole falls below the loop's unity
+gain, and 8.9 to 20.2 degrees at zero input (68.5 at ss_m25 for fold 7). The
+node would ring or oscillate just below every fold point, which the DC sweeps
+cannot show. The gate on OUT that cures this also slows OUT, so OUT no longer
+drives the decision. OUTD, a second mirror output without the capacitance,
+drives Mx, and OUT sinks 1.5 times as hard as OUTD. A one-to-one OUT let OUTD
+sit low at the clamped state in one of 40 Monte Carlo samples (sample 21), so
+the comparator read high at zero input.
 
 Against a hand calculation
 ==========================
@@ -267,14 +297,30 @@ versions of xschem/draw_comparator.py and were not kept.
      - 7.3 nA (40 samples)
      - 77.5 to 88.2 ns
      - 79.0 to 105.2 ns
-   * - kept design (bleeds, NMOS mirrors 0.6 / 0.5 um)
+   * - bleeds, NMOS mirrors 0.6 / 0.5 um, one output for clamp and decision, no
+       gate on OUT (commit 78efe51)
      - 11.0 nA (40 samples), 11.99 nA (200)
      - 73.9 to 83.6 ns
      - 54.3 to 69.1 ns
+   * - as that, with the decision on OUTD, OUT sinking 1.5 times harder and a
+       4 / 2 um gate on OUT
+     - 9.5 nA (40 samples)
+     - 74.1 to 85.0 ns
+     - 71.7 to 118.5 ns
+   * - the same with a 2 / 1 um gate on OUT
+     - not run
+     - 74.4 to 85.2 ns
+     - 56.9 to 72.0 ns
+   * - kept design, with a 3 / 1.5 um gate on OUT
+     - 11.57 nA (200 samples)
+     - 74.2 to 85.1 ns
+     - 56.2 to 74.2 ns
 
-We kept the last sizing. Its rising recovery leaves the folder's 100 ns rising
-step the room the plan gives it, while the half-width variant spends it, and
-its Monte Carlo sigma moves fold 7 from 4.26 to 3.9 sigma.
+The clamp loop's least phase margin was 63.1 degrees with the 4 / 2 um gate,
+25.3 degrees with 2 / 1 um and 48.3 degrees with the kept 3 / 1.5 um
+(study/comparator/loop.py on each). We kept the last. Its rising recovery
+leaves the folder's 100 ns rising step some room, which the larger gate spends,
+and its Monte Carlo sigma moves fold 7 from 4.26 to 3.9 sigma.
 
 What the comparator cannot do
 =============================
@@ -282,19 +328,19 @@ What the comparator cannot do
 - It does not meet the 68 ns recovery. In the falling case the node takes
   51 ns to 57 ns to come down from VDD to SP with 0.5 uA of overdrive against
   the channel charge of the triode copy and the node capacitance, and Tk
-  follows 21 ns to 30 ns later, because OUT must rise by about 0.3 V on the
+  follows 22 ns to 30 ns later, because OUTD must rise by about 0.3 V on the
   150 nA tail (read from v(n1) and v(t1) in the recovery runs above). Listed
   as miss:comparator_recovery.
 - Its stage supply is over 0.5 uA at ff_125 and at high supply, and the
-  largest current over a sweep reaches 2.82 uA while the chain passes the
+  largest current over a sweep reaches 2.95 uA while the chain passes the
   middle. Listed as miss:comparator_supply and miss:comparator_supply_trip.
-- Its offset sigma is 12 nA in input terms, against 10 nA. Listed as
+- Its offset sigma is 11.6 nA in input terms, against 10 nA. Listed as
   miss:comparator_offset_mc.
 - At VDD = 1.08 V with SP = 0.75 V it cannot reach full scale at 125 C
   (miss:comparator_headroom).
 - After the falling step the clamp catches the node late. The node dips to
-  0.095 V to 0.25 V before it settles, so the leg leaves saturation until the
+  0.050 V to 0.188 V before it settles, so the leg leaves saturation until the
   clamp catches it (miss:comparator_node_dip). How long that lasts was not
   measured.
-- The clamp loop was checked only in these transients. No loop-gain run was
-  made on it.
+- The clamp loop was measured only at 1.2 V and SP = 0.6 V, and its margin
+  just below the fold is 48 degrees at ss_m25.

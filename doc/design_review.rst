@@ -78,9 +78,9 @@ Review of the plan
      - In the PMOS form the legs are NMOS and the clamp is an NMOS follower
        driven from the comparator's first stage, which holds the node just
        below the set point while the leg wins. The comparator bench
-       (doc/comparator.rst) holds the node 18 mV to 256 mV below the set
+       (doc/comparator.rst) holds the node 37 mV to 261 mV below the set
        point at zero input in every case that ran. On the falling step the
-       node dips to 0.095 V to 0.25 V before the clamp catches it, so the
+       node dips to 0.050 V to 0.188 V before the clamp catches it, so the
        leg leaves saturation for a time. Open, listed as
        miss:comparator_node_dip.
 
@@ -297,7 +297,7 @@ models, found five cases. The fixes are in the plan.
        unit of current, which favours the PMOS copier.
      - Comparator recovery bench with the copy's own channel charge, the
        comparator line driven through the copier's series resistor: fold 1
-       decides 73.9 ns to 83.6 ns after the falling edge, of which 51 ns to
+       decides 74.2 ns to 85.1 ns after the falling edge, of which 51 ns to
        57 ns is the node's fall to the set point. The copier study's step
        bench puts the line's fall to fold 1 at 21.2 ns (ss_125). The budget
        of 68 ns is missed, listed as miss:comparator_recovery.
@@ -340,8 +340,8 @@ models, found five cases. The fixes are in the plan.
 
        Comparator bench: a second stage aligned with the first stage's
        mirror gives the first inverter a full swing. The stage current of
-       one comparator is 0.21 uA to 0.68 uA in either decided state
-       (0.5 uA row) and at most 2.82 uA over the decision sweeps (1.5 uA
+       one comparator is 0.25 uA to 0.83 uA in either decided state
+       (0.5 uA row) and at most 2.95 uA over the decision sweeps (1.5 uA
        row), both open as miss:comparator_supply and
        miss:comparator_supply_trip.
 

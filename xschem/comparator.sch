@@ -94,54 +94,69 @@ C {lab_pin.sym} 320 1110 0 1 {name=l92 lab=OUT}
 C {lab_pin.sym} 320 1050 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 280 1080 0 0 {name=l94 lab=D2}
 C {lab_pin.sym} 320 1080 0 1 {name=l95 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=N3o l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=N3o l=0.5u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l97 lab=OUT}
 C {lab_pin.sym} 320 1230 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 280 1200 0 0 {name=l99 lab=N3}
 C {lab_pin.sym} 320 1200 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1320 0 0 {name=P2d l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1350 0 1 {name=l102 lab=OUTD}
+C {lab_pin.sym} 320 1290 0 1 {name=l103 lab=VDD}
+C {lab_pin.sym} 280 1320 0 0 {name=l104 lab=D2}
+C {lab_pin.sym} 320 1320 0 1 {name=l105 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1440 0 0 {name=N3d l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1410 0 1 {name=l107 lab=OUTD}
+C {lab_pin.sym} 320 1470 0 1 {name=l108 lab=VSS}
+C {lab_pin.sym} 280 1440 0 0 {name=l109 lab=N3}
+C {lab_pin.sym} 320 1440 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=P1x l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l102 lab=OUT2}
-C {lab_pin.sym} 620 -30 0 1 {name=l103 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l104 lab=D1}
-C {lab_pin.sym} 620 0 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 620 30 0 1 {name=l112 lab=OUT2}
+C {lab_pin.sym} 620 -30 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l114 lab=D1}
+C {lab_pin.sym} 620 0 0 1 {name=l115 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=Mx l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 90 0 1 {name=l107 lab=OUT2}
-C {lab_pin.sym} 620 150 0 1 {name=l108 lab=VSS}
-C {lab_pin.sym} 580 120 0 0 {name=l109 lab=OUT}
-C {lab_pin.sym} 620 120 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 620 90 0 1 {name=l117 lab=OUT2}
+C {lab_pin.sym} 620 150 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 580 120 0 0 {name=l119 lab=OUTD}
+C {lab_pin.sym} 620 120 0 1 {name=l120 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=Mcl l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 210 0 1 {name=l112 lab=VDD}
-C {lab_pin.sym} 620 270 0 1 {name=l113 lab=N}
-C {lab_pin.sym} 580 240 0 0 {name=l114 lab=OUT}
-C {lab_pin.sym} 620 240 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 620 210 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 620 270 0 1 {name=l123 lab=N}
+C {lab_pin.sym} 580 240 0 0 {name=l124 lab=OUT}
+C {lab_pin.sym} 620 240 0 1 {name=l125 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=Mco l=1.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 330 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 620 390 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 580 360 0 0 {name=l129 lab=OUT}
+C {lab_pin.sym} 620 360 0 1 {name=l130 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=I1p l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 1 {name=l117 lab=A}
-C {lab_pin.sym} 920 -30 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 880 0 0 0 {name=l119 lab=OUT2}
-C {lab_pin.sym} 920 0 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 920 30 0 1 {name=l132 lab=A}
+C {lab_pin.sym} 920 -30 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l134 lab=OUT2}
+C {lab_pin.sym} 920 0 0 1 {name=l135 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=I1n l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 90 0 1 {name=l122 lab=A}
-C {lab_pin.sym} 920 150 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 880 120 0 0 {name=l124 lab=OUT2}
-C {lab_pin.sym} 920 120 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 920 90 0 1 {name=l137 lab=A}
+C {lab_pin.sym} 920 150 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 880 120 0 0 {name=l139 lab=OUT2}
+C {lab_pin.sym} 920 120 0 1 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 240 0 0 {name=I2p l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l127 lab=T}
-C {lab_pin.sym} 920 210 0 1 {name=l128 lab=VDD}
-C {lab_pin.sym} 880 240 0 0 {name=l129 lab=A}
-C {lab_pin.sym} 920 240 0 1 {name=l130 lab=VDD}
+C {lab_pin.sym} 920 270 0 1 {name=l142 lab=T}
+C {lab_pin.sym} 920 210 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 880 240 0 0 {name=l144 lab=A}
+C {lab_pin.sym} 920 240 0 1 {name=l145 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=I2n l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 330 0 1 {name=l132 lab=T}
-C {lab_pin.sym} 920 390 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 880 360 0 0 {name=l134 lab=A}
-C {lab_pin.sym} 920 360 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 920 330 0 1 {name=l147 lab=T}
+C {lab_pin.sym} 920 390 0 1 {name=l148 lab=VSS}
+C {lab_pin.sym} 880 360 0 0 {name=l149 lab=A}
+C {lab_pin.sym} 920 360 0 1 {name=l150 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 480 0 0 {name=I3p l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 510 0 1 {name=l137 lab=TB}
-C {lab_pin.sym} 920 450 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 880 480 0 0 {name=l139 lab=T}
-C {lab_pin.sym} 920 480 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 920 510 0 1 {name=l152 lab=TB}
+C {lab_pin.sym} 920 450 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 880 480 0 0 {name=l154 lab=T}
+C {lab_pin.sym} 920 480 0 1 {name=l155 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=I3n l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=l142 lab=TB}
-C {lab_pin.sym} 920 630 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 880 600 0 0 {name=l144 lab=T}
-C {lab_pin.sym} 920 600 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 920 570 0 1 {name=l157 lab=TB}
+C {lab_pin.sym} 920 630 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 880 600 0 0 {name=l159 lab=T}
+C {lab_pin.sym} 920 600 0 1 {name=l160 lab=VSS}
 T {Generated by xschem/draw_comparator.py from its device list; edit the script and run it again} -200 -160 0 0 0.3 0.3 {}

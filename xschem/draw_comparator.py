@@ -37,14 +37,21 @@ def comparator(sizes):
     s.device("first", "P2", "pmos", "D2", "D2", "VDD", "VDD", **PUNIT)
     s.device("first", "P1m", "pmos", "N3", "D1", "VDD", "VDD", **PUNIT)
     s.device("first", "N3", "nmos", "N3", "N3", "VSS", "VSS", **NUNIT)
+    # OUT drives the clamp and sinks 1.5 times as hard as OUTD, which drives the decision, so
+    # OUT is low before OUTD switches and OUTD is high wherever the clamp holds the node
     s.device("first", "P2o", "pmos", "OUT", "D2", "VDD", "VDD", **PUNIT)
-    s.device("first", "N3o", "nmos", "OUT", "N3", "VSS", "VSS", **NUNIT)
+    s.device("first", "N3o", "nmos", "OUT", "N3", "VSS", "VSS", w="0.9u", l="0.5u")
+    s.device("first", "P2d", "pmos", "OUTD", "D2", "VDD", "VDD", **PUNIT)
+    s.device("first", "N3d", "nmos", "OUTD", "N3", "VSS", "VSS", **NUNIT)
 
     # SECOND STAGE AND CLAMP
-    # Mx is a copy of N3 and P1x of P1, so Mx trips where OUT sits with the pair balanced
+    # Mx is a copy of N3 and P1x of P1, so Mx trips where OUTD sits with the pair balanced
     s.device("second", "P1x", "pmos", "OUT2", "D1", "VDD", "VDD", **PUNIT)
-    s.device("second", "Mx", "nmos", "OUT2", "OUT", "VSS", "VSS", **NUNIT)
+    s.device("second", "Mx", "nmos", "OUT2", "OUTD", "VSS", "VSS", **NUNIT)
     s.device("second", "Mcl", "nmos", "VDD", "OUT", "N", "VSS", w="0.5u", l="0.3u")
+    # OUT is the clamp loop's dominant pole; without this gate the loop has no phase margin
+    # while the clamp carries only tens of nA, just below the fold
+    s.device("second", "Mco", "nmos", "VSS", "OUT", "VSS", "VSS", w="3u", l="1.5u")
 
     # INVERTER CHAIN
     # long first inverter, to hold its current down while OUT2 passes through the middle

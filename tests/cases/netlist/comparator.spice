@@ -15,10 +15,13 @@ XP2 D2 D2 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
 XP1m N3 D1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
 XN3 N3 N3 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 m=1
 XP2o OUT D2 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
-XN3o OUT N3 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 m=1
+XN3o OUT N3 VSS VSS sg13_lv_nmos w=0.9u l=0.5u ng=1 m=1
+XP2d OUTD D2 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
+XN3d OUTD N3 VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 m=1
 XP1x OUT2 D1 VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
-XMx OUT2 OUT VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 m=1
+XMx OUT2 OUTD VSS VSS sg13_lv_nmos w=0.6u l=0.5u ng=1 m=1
 XMcl VDD OUT N VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
+XMco VSS OUT VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
 XI1p A OUT2 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 m=1
 XI1n A OUT2 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
 XI2p T A VDD VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 m=1

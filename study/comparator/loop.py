@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "study" / "copier"))
+sys.dont_write_bytecode = True
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+RUN = ROOT / "build" / "run" / "comparator_loop"
+NETLIST = ROOT / "build" / "xschem" / "comparator.spice"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+CORNERS = {"tt_27": ("tt", 27), "ss_m25": ("ss", -25), "ff_125": ("ff", 125), "sf_125": ("sf", 125),
+           "fs_m25": ("fs", -25)}
+# copy current of each case; the leg of fold k carries k/2 + 1 uA
+CASES = {"zero_f1": (1, 1.0e-6), "zero_f7": (7, 1.0e-6), "near_f1": (1, 1.45e-6), "near_f7": (7, 4.45e-6)}
+AC = (20, 1e3, 1e10)  # points per decade, start, stop
+TIMEOUT = 300
+PROBE = "LOOP_PROBE"
+
+
+class StudyError(Exception):
+    pass
+
+
+def break_clamp(text):
+    """The comparator netlist with the clamp's gate moved to a new port, and OUT made a port.
+
+    The clamp is the only device that OUT drives into the node, so every path of the clamp loop
+    passes through its gate.
+    """
+    lines = text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt comparator ")]
+    if len(heads) != 1:
+        raise StudyError(f"{len(heads)} definitions of subckt comparator, expected one")
+    clamps = [k for k, line in enumerate(lines) if line.split()[:1] == ["XMcl"]]
+    if len(clamps) != 1:
+        raise StudyError(f"{len(clamps)} clamp devices XMcl, expected one")
+    words = lines[clamps[0]].split()
+    if words[1:4] != ["VDD", "OUT", "N"]:
+        raise StudyError(f"the clamp is not a follower from VDD with its gate on OUT: {lines[clamps[0]]}")
+    if any(PROBE in line.split() for line in lines):
+        raise StudyError(f"net {PROBE} is already used")
+    words[2] = PROBE
+    lines[clamps[0]] = " ".join(words)
+    head = lines[heads[0]].split()
+    params = [word for word in head if "=" in word]
+    ports = [word for word in head[2:] if "=" not in word]
+    lines[heads[0]] = " ".join(head[:2] + ports + ["OUT", PROBE] + params)
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, case):
+    process, temp = CORNERS[corner]
+    fold, copy = CASES[case]
+    per_decade, start, stop = AC
+    lines = [f"comparator clamp loop, {case}, {corner}",
+             f".lib cornerMOSlv.lib mos_{process}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+             f".temp {temp}", ".include comparator.spice",
+             "Vdd vdd 0 1.2", "Vsp sp 0 0.6",
+             "Inb vdd nb 0.15u", "XMnb nb nb 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1",
+             "XMr gc gc vdd vdd sg13_lv_pmos w=3.5u l=7u ng=1 m=1", f"Ir gc 0 {copy:g}",
+             "XMu1 gl gl u1 0 sg13_lv_nmos w=2u l=10u ng=1 m=4", "XMu2 u1 gl u2 0 sg13_lv_nmos w=2u l=10u ng=1 m=4",
+             "XMu3 u2 gl u3 0 sg13_lv_nmos w=2u l=10u ng=1 m=4", "XMu4 u3 gl 0 0 sg13_lv_nmos w=2u l=10u ng=1 m=4",
+             "Iu vdd gl 1u",
+             f"X1 vdd vdd 0 0 gc gl sp nb n t tb out probe comparator k={fold}",
+             "Vprobe probe out dc 0 ac 0", "Iprobe 0 out dc 0 ac 0",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "op", "let node_v = v(n)", "let out_v = v(out)", "print node_v out_v",
+             "alter @vprobe[acmag]=1", "alter @iprobe[acmag]=0",
+             f"ac dec {per_decade} {start:g} {stop:g}", "wrdata loop_v.txt v(out) v(probe)",
+             "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
+             f"ac dec {per_decade} {start:g} {stop:g}", "wrdata loop_i.txt i(vprobe)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def points():
+    per_decade, start, stop = AC
+    count = round(math.log10(stop / start) * per_decade) + 1
+    return [start * 10 ** (k / per_decade) for k in range(count)]
+
+
+def run(corner, case, netlist):
+    folder = RUN / f"{case}_{corner}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    (folder / "comparator.spice").write_text(netlist)
+    (folder / "deck.sp").write_text(deck(corner, case))
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        try:
+            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise StudyError(f"{folder}: ngspice ran longer than {TIMEOUT} s") from None
+    if process.returncode != 0:
+        raise StudyError(f"{folder}: ngspice exited with {process.returncode}")
+    log = measure.read_text(folder / "run.log")
+    measure.check_log(log, str(folder))
+    state = measure.parse_figures(log, ["node_v", "out_v"], str(folder))
+    grid = points()
+    _, voltage = measure.parse_table(measure.read_text(folder / "loop_v.txt"), ["v(out)", "v(probe)"],
+                                     f"{folder}/loop_v.txt", grid, True)
+    frequencies, current = measure.parse_table(measure.read_text(folder / "loop_i.txt"), ["i(vprobe)"],
+                                               f"{folder}/loop_i.txt", grid, True)
+    # i(vprobe) flows from the clamp gate back to OUT, so the current on into the gate is its negative
+    gains = [measure.tian((v_x, v_y), -i_probe)
+             for v_x, v_y, i_probe in zip(voltage["v(out)"], voltage["v(probe)"], current["i(vprobe)"])]
+    figures = measure.loop_figures(frequencies, gains)
+    figures.update(state)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="loop gain of the comparator's clamp loop, outside CI")
+    parser.add_argument("--jobs", type=int, default=3)
+    arguments = parser.parse_args()
+    if shutil.which("ngspice") is None or not SPICEINIT.is_file() or not NETLIST.is_file():
+        print("comparator_loop: ngspice, the kit's .spiceinit or build/xschem/comparator.spice is missing "
+              "(make netlists)", file=sys.stderr)
+        return 1
+    try:
+        netlist = break_clamp(NETLIST.read_text())
+    except StudyError as error:
+        print(f"comparator_loop: {error}", file=sys.stderr)
+        return 1
+    tasks = [(corner, case) for case in CASES for corner in CORNERS]
+
+    def one(task):
+        try:
+            return task, run(*task, netlist), None
+        except (StudyError, MeasureError) as error:
+            return task, None, str(error)
+
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(one, tasks))
+    lines = ["comparator clamp loop, Tian's method at the clamp gate (build/run/comparator_loop)", "",
+             f"{'case':9} {'corner':7} {'node V':>7} {'OUT V':>6} {'unity MHz':>10} {'margin deg':>11} {'dc gain dB':>11}"]
+    failed = 0
+    for (corner, case), figures, error in results:
+        if error:
+            lines.append(f"{case:9} {corner:7} failed: {error}")
+            failed += 1
+            continue
+        lines.append(f"{case:9} {corner:7} {figures['node_v']:7.3f} {figures['out_v']:6.3f} "
+                     f"{figures['unity_hz'] / 1e6:10.3g} {figures['margin_deg']:11.1f} {figures['dc_gain_db']:11.1f}")
+    text = "\n".join(lines) + "\n"
+    RUN.mkdir(parents=True, exist_ok=True)
+    (RUN / "summary.txt").write_text(text)
+    print(text, end="")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -63,7 +63,7 @@ The copier is drawn in two forms, xschem/copier_p.sch (PMOS copies, the chosen f
 
 lib/mirror_array.tcl draws a ratioed mirror of equal units in a common-centroid grid with dummies, optional cascodes and a guard ring (cells/nmirror_array.tcl is a small cascoded example), and cells/scaler.tcl uses it for the folder's scaler (reference 32, legs of 2k + 4, fold units of 4 quarter units) as a prims test cell, with its unit map committed as cells/scaler.map and its schematic written by schematics/draw_scaler.py. The array bench (benches/array.sp) holds the scaler's ratios to the array_ratio_error row on the extracted cell. doc/primitives.rst describes the generator.
 
-The comparator of one fold is xschem/comparator.sch, drawn by xschem/draw_comparator.py with the copy and leg sizes of copier_p: the node with its copy and scaler leg k, a pair referred to the set point, a second stage that gives the inverter chain a full swing, and a clamp driven from the first stage. It is a schematic-only cell of signoff/prims.toml, with three benches (benches/comparator.sp, comparator_recovery.sp and comparator_mc.sp) whose data benches/comparator_measure.py turns into the rows comparator_decision_error, comparator_supply, comparator_supply_trip, comparator_recovery and comparator_offset_mc. doc/comparator.rst gives the circuit and the figures. The decision error is met on the schematic; the recovery, supply and Monte Carlo rows are not, and signoff/pending lists each with its figure.
+The comparator of one fold is xschem/comparator.sch, drawn by xschem/draw_comparator.py with the copy and leg sizes of copier_p: the node with its copy and scaler leg k, a pair referred to the set point, a second stage that gives the inverter chain a full swing, and a clamp driven from the first stage. It is a schematic-only cell of signoff/prims.toml, with three benches (benches/comparator.sp, comparator_recovery.sp and comparator_mc.sp) whose data benches/comparator_measure.py turns into the rows comparator_decision_error, comparator_supply, comparator_supply_trip, comparator_recovery and comparator_offset_mc. study/comparator/loop.py measures the phase margin of the comparator's clamp loop outside CI. doc/comparator.rst gives the circuit and the figures. The decision error is met on the schematic; the recovery, supply and Monte Carlo rows are not, and signoff/pending lists each with its figure.
 
 ## Documents and study
 
@@ -71,4 +71,4 @@ doc/primitives.rst gives the parameters and pins of every primitive, doc/cascode
 
 ## Tests
 
-`bash tests/run` runs the generator tests (tcltest inside Magic), the guard-check tests, the mirror bench's own tests, the cascode study script's check, the sizing script's tests with a comparison of the committed table against a fresh run, the copier study's measurement tests, the netlist check's tests, the schematic generators' checks, the array bench's tests on ideal stand-ins and the comparator measurement's tests (one of them runs ngspice on an ideal deck to compare the recovery figure with charge over current), and ends with `N passed, N failed`. A failing case that is listed as a `miss:` row in signoff/pending is counted but does not fail the run.
+`bash tests/run` runs the generator tests (tcltest inside Magic), the guard-check tests, the mirror bench's own tests, the cascode study script's check, the sizing script's tests with a comparison of the committed table against a fresh run, the copier study's measurement tests, the netlist check's tests, the schematic generators' checks, the array bench's tests on ideal stand-ins, the comparator loop study's netlist edit and the comparator measurement's tests (one of them runs ngspice on an ideal deck to compare the recovery figure with charge over current), and ends with `N passed, N failed`. A failing case that is listed as a `miss:` row in signoff/pending is counted but does not fail the run.
