@@ -239,11 +239,17 @@ The clamp, the pair and OUT form a loop that holds the node below SP while the
 leg wins. study/comparator/loop.py breaks it at the clamp's gate and measures
 the loop gain by Tian's method (the copier study's tested measure.tian and
 loop_figures), at 1.2 V and SP = 0.6 V, at zero input and with the copy 50 nA
-below the leg, for folds 1 and 7 at the five corners. It runs outside CI;
+below the leg, for folds 1 and 7 at the five corners, and with ``--all`` at
+every supply and set point of the decision bench. It runs outside CI;
 tests/test_comparator_loop.py checks how it breaks the netlist. On the kept
 design (`python3 study/comparator/loop.py --jobs 3`, 20 runs, build/run/comparator_loop)
 the phase margin is 48.3 to 71.2 degrees, the least just below the fold at
-ss_m25, with unity gain at 3.8 to 6.8 MHz.
+ss_m25, with unity gain at 3.8 to 6.8 MHz. With ``--all`` (180 runs, 35 s)
+the loop closes in 161 runs and its least margin is 46.6 degrees (fold 7 just
+below the fold, ss_m25, VDD 1.32 V, SP 0.6 V). In the other 19, all but one
+at SP = 0.75 V with VDD 1.08 V or 1.2 V, OUT is at its top and the loop gain
+stays below 1. There the clamp cannot lift the node to the set point, and the
+node sits lower, as in the DC state at 1.08 V and 0.75 V above.
 
 Without Mco the same run gave -4.5 to +6.1 degrees just below the fold, where
 the clamp carries only 50 nA and the node's pole falls below the loop's unity
@@ -342,5 +348,5 @@ What the comparator cannot do
   0.050 V to 0.188 V before it settles, so the leg leaves saturation until the
   clamp catches it (miss:comparator_node_dip). How long that lasts was not
   measured.
-- The clamp loop was measured only at 1.2 V and SP = 0.6 V, and its margin
-  just below the fold is 48 degrees at ss_m25.
+- The clamp loop keeps at least 46.6 degrees of phase margin where it
+  closes, and it runs out of headroom at SP = 0.75 V with VDD 1.08 V or 1.2 V.

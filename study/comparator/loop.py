@@ -22,6 +22,8 @@ CORNERS = {"tt_27": ("tt", 27), "ss_m25": ("ss", -25), "ff_125": ("ff", 125), "s
            "fs_m25": ("fs", -25)}
 # copy current of each case; the leg of fold k carries k/2 + 1 uA
 CASES = {"zero_f1": (1, 1.0e-6), "zero_f7": (7, 1.0e-6), "near_f1": (1, 1.45e-6), "near_f7": (7, 4.45e-6)}
+SUPPLIES = (1.08, 1.2, 1.32)
+SET_POINTS = (0.45, 0.6, 0.75)
 AC = (20, 1e3, 1e10)  # points per decade, start, stop
 TIMEOUT = 300
 PROBE = "LOOP_PROBE"
@@ -58,14 +60,14 @@ def break_clamp(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, case):
+def deck(corner, case, vdd, sp):
     process, temp = CORNERS[corner]
     fold, copy = CASES[case]
     per_decade, start, stop = AC
-    lines = [f"comparator clamp loop, {case}, {corner}",
+    lines = [f"comparator clamp loop, {case}, {corner}, VDD {vdd:g} V, set point {sp:g} V",
              f".lib cornerMOSlv.lib mos_{process}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
              f".temp {temp}", ".include comparator.spice",
-             "Vdd vdd 0 1.2", "Vsp sp 0 0.6",
+             f"Vdd vdd 0 {vdd:g}", f"Vsp sp 0 {sp:g}",
              "Inb vdd nb 0.15u", "XMnb nb nb 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1",
              "XMr gc gc vdd vdd sg13_lv_pmos w=3.5u l=7u ng=1 m=1", f"Ir gc 0 {copy:g}",
              "XMu1 gl gl u1 0 sg13_lv_nmos w=2u l=10u ng=1 m=4", "XMu2 u1 gl u2 0 sg13_lv_nmos w=2u l=10u ng=1 m=4",
@@ -89,14 +91,14 @@ def points():
     return [start * 10 ** (k / per_decade) for k in range(count)]
 
 
-def run(corner, case, netlist):
-    folder = RUN / f"{case}_{corner}"
+def run(corner, case, vdd, sp, netlist):
+    folder = RUN / f"{case}_{corner}_vdd{vdd:g}_sp{sp:g}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     (folder / "comparator.spice").write_text(netlist)
-    (folder / "deck.sp").write_text(deck(corner, case))
+    (folder / "deck.sp").write_text(deck(corner, case, vdd, sp))
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
         try:
@@ -125,6 +127,7 @@ def run(corner, case, netlist):
 def main():
     parser = argparse.ArgumentParser(description="loop gain of the comparator's clamp loop, outside CI")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--all", action="store_true", help="every supply and set point, not only 1.2 V and 0.6 V")
     arguments = parser.parse_args()
     if shutil.which("ngspice") is None or not SPICEINIT.is_file() or not NETLIST.is_file():
         print("comparator_loop: ngspice, the kit's .spiceinit or build/xschem/comparator.spice is missing "
@@ -135,7 +138,8 @@ def main():
     except StudyError as error:
         print(f"comparator_loop: {error}", file=sys.stderr)
         return 1
-    tasks = [(corner, case) for case in CASES for corner in CORNERS]
+    supplies, set_points = (SUPPLIES, SET_POINTS) if arguments.all else ((1.2,), (0.6,))
+    tasks = [(corner, case, vdd, sp) for case in CASES for corner in CORNERS for vdd in supplies for sp in set_points]
 
     def one(task):
         try:
@@ -146,15 +150,21 @@ def main():
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(one, tasks))
     lines = ["comparator clamp loop, Tian's method at the clamp gate (build/run/comparator_loop)", "",
-             f"{'case':9} {'corner':7} {'node V':>7} {'OUT V':>6} {'unity MHz':>10} {'margin deg':>11} {'dc gain dB':>11}"]
+             f"{'case':9} {'corner':7} {'VDD':>5} {'SP':>5} {'node V':>7} {'OUT V':>6} {'unity MHz':>10} "
+             f"{'margin deg':>11} {'dc gain dB':>11}"]
     failed = 0
-    for (corner, case), figures, error in results:
+    least = None
+    for (corner, case, vdd, sp), figures, error in results:
         if error:
-            lines.append(f"{case:9} {corner:7} failed: {error}")
+            lines.append(f"{case:9} {corner:7} {vdd:5.2f} {sp:5.2f} failed: {error}")
             failed += 1
             continue
-        lines.append(f"{case:9} {corner:7} {figures['node_v']:7.3f} {figures['out_v']:6.3f} "
+        lines.append(f"{case:9} {corner:7} {vdd:5.2f} {sp:5.2f} {figures['node_v']:7.3f} {figures['out_v']:6.3f} "
                      f"{figures['unity_hz'] / 1e6:10.3g} {figures['margin_deg']:11.1f} {figures['dc_gain_db']:11.1f}")
+        if least is None or figures["margin_deg"] < least[0]:
+            least = (figures["margin_deg"], f"{case} {corner} VDD {vdd:g} V SP {sp:g} V")
+    if least:
+        lines += ["", f"least phase margin {least[0]:.1f} deg ({least[1]}), {len(results) - failed} of {len(results)} runs"]
     text = "\n".join(lines) + "\n"
     RUN.mkdir(parents=True, exist_ok=True)
     (RUN / "summary.txt").write_text(text)
