@@ -10,7 +10,7 @@ XMnb nb nb 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1
 
 * Copy and leg gate lines from diode-connected bench references. The decision error does not
 * depend on them, because the copy and leg currents are read with the node held at the set point.
-* Ir is the copy current: 1.5 uA balances leg 1, 4.5 uA leg 7, 1 uA is zero input and 5 uA full scale.
+* Ir is the copy current: 1.5 uA near the fold of leg 1, 4.5 uA near that of leg 7, 1 uA zero input, 5 uA full scale.
 XMr gc gc bench bench sg13_lv_pmos w=3.5u l=7u ng=1 m=1
 Ir gc 0 1.5u
 XMu1 gl gl u1 0 sg13_lv_nmos w=2u l=10u ng=1 m=4

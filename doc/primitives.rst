@@ -162,7 +162,7 @@ runs one Metal3 drain track for each device in the row, which the units reach on
 Metal2, and every track runs right, out of the ring, to a Metal4 trunk of its device.
 The gate lines are Metal1 along the rows, joined by a Metal2 trunk at the left. The
 source rails are Metal1 and meet the ring's rails. A substrate ring (``n``) or n-well
-ring (``p``) surrounds the array, with a tie strap between every two rows. The proc
+ring (``p``) surrounds the array, with a tie strap between neighbouring rows. The proc
 returns one Metal4 pin for each device, ``G`` (Metal2), ``VSS`` or ``VDD`` (the ring's
 Metal1 rail), ``bbox``, ``ring``, ``layout`` (the grid with its dummies), ``units``
 (the centre of every unit of every device) and ``centre`` (the mean of all sites).
@@ -201,11 +201,14 @@ its extraction passes, its unit map equals the committed one, and array_ratio_er
 at most 0.000198 % at the five corners (ff_125 worst) against 0.2 %. The spacing fault
 (tests/faults/mirror_array_spacing.patch, units 400 nm closer) fails drc as it must.
 The cell covers 104,440 um2. Its wiring is extracted as capacitance only, because
-Magic's resistance extraction of its 800 gates ran past 11 minutes of one core and was
-stopped. The figure therefore leaves out the drop along the Metal1 source rails. Each row
-carries about 4.5 uA on a rail 0.98 um wide and about 840 um long, fed from both ends,
-which with the kit's 0.110 Ohm per square for Metal1 (RSH_RES_METAL1) gives about
-0.05 mV at the middle of a row by hand. No run has measured it. At a gm/Id near 20 per
-volt that moves a unit at the middle by about 0.1 %, and the point symmetry cancels only
-part of it, so the row is met on this extraction and not yet shown with the rails'
-resistance.
+Magic's resistance extraction of its 800 gates ran past 11 minutes of one core, and a
+second attempt past half an hour, and both were stopped. The figure therefore leaves
+out the drop along the Metal1 source rails. Each row carries about 4.5 uA on a rail
+0.98 um wide, fed from both ends. study/scaler/rails.py (outside CI, tested in
+tests/test_scaler_rails.py against two networks solved by hand) puts that drop on every
+site of the committed map. It uses the kit's 0.110 Ohm per square for Metal1
+(RSH_RES_METAL1), one unit pitch of rail beyond each row end, and the unit's loss of
+1.215 % of its current per mV of source rise, taken from an ngspice operating point at
+tt_27. The largest source rise is 0.063 mV, and the largest ratio error that the rails
+add is 0.032 % (Y4), against the row's 0.2 %. This is a calculation on a resistor
+network, not an extraction.

@@ -105,7 +105,7 @@ namespace eval kurfold {
             total $total rows $rows columns $columns cascode $cascode x $x y $y]
     }
 
-    # Grid of device names, row 0 at the bottom; "" is a spare site, drawn as a dummy.
+    # Grid of device names, row 0 at the bottom; "" is a spare site, a unit with its drain on its source.
     # Sites are taken in point-symmetric pairs, and each pair goes to the device whose share of
     # the pairs so far lags most behind its share of the whole, so every device is spread out.
     proc mirror_array_place {c} {
