@@ -156,8 +156,9 @@ it) is a unit with its drain tied to its source and its gate on the gate line.
      - lower left corner of the first dummy's diffusion
      - on the grid
 
-The columns are the units over the rows, rounded up, and one more where the centre
-site must exist for an odd device or for an odd number of spares. Above each row
+The columns are the units over the rows, rounded up, and one more where an odd device
+needs a centre site. An odd number of spares can only fall on a grid that has a centre
+site, and the centre then stays a spare. Above each row
 runs one Metal3 drain track for each device in the row, which the units reach on
 Metal2, and every track runs right, out of the ring, to a Metal4 trunk of its device.
 The gate lines are Metal1 along the rows, joined by a Metal2 trunk at the left. The
@@ -205,7 +206,7 @@ Magic's resistance extraction of its 800 gates ran past 11 minutes of one core, 
 second attempt past half an hour, and both were stopped. The figure therefore leaves
 out the drop along the Metal1 source rails. Each row carries about 4.5 uA on a rail
 0.98 um wide, fed from both ends. study/scaler/rails.py (outside CI, tested in
-tests/test_scaler_rails.py against two networks solved by hand) puts that drop on every
+tests/test_scaler_rails.py against two small networks with closed-form node voltages) puts that drop on every
 site of the committed map. It uses the kit's 0.110 Ohm per square for Metal1
 (RSH_RES_METAL1), one unit pitch of rail beyond each row end, and the unit's loss of
 1.215 % of its current per mV of source rise, taken from an ngspice operating point at

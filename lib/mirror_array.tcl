@@ -64,14 +64,9 @@ namespace eval kurfold {
             if {$columns % 2 == 0} {
                 incr columns
             }
-        } elseif {($rows * $columns - $total) % 2} {
-            # an odd number of spare sites leaves the centre site to a spare
-            if {$rows % 2 == 0} {
-                incr columns
-            } elseif {$columns % 2 == 0} {
-                incr columns
-            }
         }
+        # With every count even, an odd number of spares means odd rows and columns, and the
+        # centre site is a spare
         # Ties run between the rows, below each row's source rail and above its drain tracks,
         # so the active must lie within reach of one of them with every device on a track.
         # The ring is a little farther off than a strap, and both are taken at the ring's distance.

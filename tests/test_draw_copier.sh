@@ -1,24 +1,33 @@
 #!/usr/bin/env bash
-# The committed copier schematics must be what xschem/draw_copier.py draws from the sizing table
+# The committed schematics must be what their generators draw from the sizing table
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/tests/draw_copier
 rm -rf "$work"
 mkdir -p "$work"
 
-if python3 "$root/xschem/draw_copier.py" --check; then
-    echo "ok draw_copier.committed_matches"
-else
-    echo "not ok draw_copier.committed_matches"
-fi
+# matches CASE SCRIPT: the committed drawing is what SCRIPT draws
+matches() {
+    if python3 "$root/$2" --check > "$work/$1.out" 2>&1; then
+        echo "ok draw_copier.$1"
+    else
+        echo "not ok draw_copier.$1"
+    fi
+}
 
-# a changed segment count must change the drawing
-sed 's/^\(\s*copier_p\.copy\.segments\s*\)1$/\12/' "$root/sizing/sizes.tcl" > "$work/sizes.tcl"
-if python3 "$root/xschem/draw_copier.py" --check --sizes "$work/sizes.tcl" > "$work/check.out"; then
-    echo "not ok draw_copier.segments_follow_table (a two-segment copy drew the committed schematic)"
-else
-    echo "ok draw_copier.segments_follow_table"
-fi
+# follows CASE SCRIPT PATTERN REASON: a table changed by the sed PATTERN must change the drawing
+follows() {
+    sed "$3" "$root/sizing/sizes.tcl" > "$work/$1.tcl"
+    if python3 "$root/$2" --check --sizes "$work/$1.tcl" > "$work/$1.out" 2>&1; then
+        echo "not ok draw_copier.$1 ($4)"
+    else
+        echo "ok draw_copier.$1"
+    fi
+}
+
+matches committed_matches xschem/draw_copier.py
+follows segments_follow_table xschem/draw_copier.py 's/^\(\s*copier_p\.copy\.segments\s*\)1$/\12/' \
+    "a two-segment copy drew the committed schematic"
 
 # a table without the key must stop the script
 grep -v 'copier_n.unit.segments' "$root/sizing/sizes.tcl" > "$work/missing.tcl"
@@ -30,23 +39,10 @@ else
     echo "not ok draw_copier.missing_key (no message naming the key)"
 fi
 
-# COMPARATOR
-if python3 "$root/xschem/draw_comparator.py" --check; then
-    echo "ok draw_copier.comparator_committed_matches"
-else
-    echo "not ok draw_copier.comparator_committed_matches"
-fi
-
-sed 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' "$root/sizing/sizes.tcl" > "$work/unit5.tcl"
-if python3 "$root/xschem/draw_comparator.py" --check --sizes "$work/unit5.tcl" > "$work/unit5.out"; then
-    echo "not ok draw_copier.comparator_leg_follows_table (a five-segment leg drew the committed schematic)"
-else
-    echo "ok draw_copier.comparator_leg_follows_table"
-fi
-
-# SCALER SCHEMATIC
-if python3 "$root/schematics/draw_scaler.py" --check; then
-    echo "ok draw_copier.scaler_schematic_matches"
-else
-    echo "not ok draw_copier.scaler_schematic_matches"
-fi
+# COMPARATOR AND SCALER
+matches comparator_committed_matches xschem/draw_comparator.py
+follows comparator_leg_follows_table xschem/draw_comparator.py 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' \
+    "a five-segment leg drew the committed schematic"
+matches scaler_schematic_matches schematics/draw_scaler.py
+follows scaler_unit_follows_table schematics/draw_scaler.py 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' \
+    "a five-segment unit wrote the committed scaler schematic"

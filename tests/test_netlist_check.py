@@ -39,7 +39,7 @@ class NetlistCheck(unittest.TestCase):
         if change:
             self.assertIn(change[0], netlist)
             netlist = netlist.replace(*change)
-        return self.run_check(netlist, (CASES / "sizes_comparator.tcl").read_text(), "comparator")
+        return self.run_check(netlist, (CASES / "sizes.tcl").read_text(), "comparator")
 
     def test_comparator_matches(self):
         result = self.run_comparator()
@@ -47,13 +47,13 @@ class NetlistCheck(unittest.TestCase):
         self.assertIn("comparator matches the sizing table", result.stdout)
 
     def test_comparator_leg_units(self):
-        change = ("XMl_s3 Ml_2 GL Ml_3 VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'",
-                  "XMl_s3 Ml_2 GL Ml_3 VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+3'")
-        self.assert_fails(self.run_comparator(change), "FAIL Ml_s3: m = '2*k+3'")
+        change = ("XMl N GL VSSL VSS sg13_lv_nmos w=1u l=8u ng=1 m='2*k+4'",
+                  "XMl N GL VSSL VSS sg13_lv_nmos w=1u l=8u ng=1 m='2*k+3'")
+        self.assert_fails(self.run_comparator(change), "FAIL Ml: m = '2*k+3'")
 
-    def test_comparator_leg_segment_missing(self):
-        change = ("XMl_s4 Ml_3 GL VSSL VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'\n", "")
-        self.assert_fails(self.run_comparator(change), "FAIL Ml_s4: missing")
+    def test_comparator_copy_segment_missing(self):
+        change = ("XMc_s2 Mc_1 GC VDDC VDDC sg13_lv_pmos w=2.5u l=6u ng=1 m=1\n", "")
+        self.assert_fails(self.run_comparator(change), "FAIL Mc_s2: missing")
 
     def test_comparator_ports(self):
         change = (".subckt comparator VDD VDDC VSS VSSL", ".subckt comparator VDD VSS VDDC VSSL")

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,25 +9,18 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "study" / "copier"))
 sys.dont_write_bytecode = True
 import measure  # noqa: E402
+import study  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from study import StudyError  # noqa: E402
 
 RUN = ROOT / "build" / "run" / "comparator_loop"
 NETLIST = ROOT / "build" / "xschem" / "comparator.spice"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-CORNERS = {"tt_27": ("tt", 27), "ss_m25": ("ss", -25), "ff_125": ("ff", 125), "sf_125": ("sf", 125),
-           "fs_m25": ("fs", -25)}
+CORNERS = ("tt_27", "ss_m25", "ff_125", "sf_125", "fs_m25")
 # copy current of each case; the leg of fold k carries k/2 + 1 uA
 CASES = {"zero_f1": (1, 1.0e-6), "zero_f7": (7, 1.0e-6), "near_f1": (1, 1.45e-6), "near_f7": (7, 4.45e-6)}
 SUPPLIES = (1.08, 1.2, 1.32)
 SET_POINTS = (0.45, 0.6, 0.75)
-AC = (20, 1e3, 1e10)  # points per decade, start, stop
-TIMEOUT = 300
 PROBE = "LOOP_PROBE"
-
-
-class StudyError(Exception):
-    pass
 
 
 def break_clamp(text):
@@ -61,61 +51,34 @@ def break_clamp(text):
 
 
 def deck(corner, case, vdd, sp):
-    process, temp = CORNERS[corner]
     fold, copy = CASES[case]
-    per_decade, start, stop = AC
-    lines = [f"comparator clamp loop, {case}, {corner}, VDD {vdd:g} V, set point {sp:g} V",
-             f".lib cornerMOSlv.lib mos_{process}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-             f".temp {temp}", ".include comparator.spice",
-             f"Vdd vdd 0 {vdd:g}", f"Vsp sp 0 {sp:g}",
-             "Inb vdd nb 0.15u", "XMnb nb nb 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1",
-             "XMr gc gc vdd vdd sg13_lv_pmos w=3.5u l=7u ng=1 m=1", f"Ir gc 0 {copy:g}",
-             "XMu1 gl gl u1 0 sg13_lv_nmos w=2u l=10u ng=1 m=4", "XMu2 u1 gl u2 0 sg13_lv_nmos w=2u l=10u ng=1 m=4",
-             "XMu3 u2 gl u3 0 sg13_lv_nmos w=2u l=10u ng=1 m=4", "XMu4 u3 gl 0 0 sg13_lv_nmos w=2u l=10u ng=1 m=4",
-             "Iu vdd gl 1u",
-             f"X1 vdd vdd 0 0 gc gl sp nb n t tb out probe comparator k={fold}",
-             "Vprobe probe out dc 0 ac 0", "Iprobe 0 out dc 0 ac 0",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-             "op", "let node_v = v(n)", "let out_v = v(out)", "print node_v out_v",
-             "alter @vprobe[acmag]=1", "alter @iprobe[acmag]=0",
-             f"ac dec {per_decade} {start:g} {stop:g}", "wrdata loop_v.txt v(out) v(probe)",
-             "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
-             f"ac dec {per_decade} {start:g} {stop:g}", "wrdata loop_i.txt i(vprobe)",
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    per_decade, start, stop = study.AC_SWEEP
+    lines = study.corner_lines(f"comparator clamp loop, {case}, {corner}, VDD {vdd:g} V, set point {sp:g} V", corner)
+    lines += [f".include {RUN / 'comparator.spice'}",
+              f"Vdd vdd 0 {vdd:g}", f"Vsp sp 0 {sp:g}",
+              "Inb vdd nb 0.15u", "XMnb nb nb 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1",
+              "XMr gc gc vdd vdd sg13_lv_pmos w=3.5u l=7u ng=1 m=1", f"Ir gc 0 {copy:g}",
+              "XMu1 gl gl u1 0 sg13_lv_nmos w=2u l=10u ng=1 m=4", "XMu2 u1 gl u2 0 sg13_lv_nmos w=2u l=10u ng=1 m=4",
+              "XMu3 u2 gl u3 0 sg13_lv_nmos w=2u l=10u ng=1 m=4", "XMu4 u3 gl 0 0 sg13_lv_nmos w=2u l=10u ng=1 m=4",
+              "Iu vdd gl 1u",
+              f"X1 vdd vdd 0 0 gc gl sp nb n t tb out probe comparator k={fold}",
+              "Vprobe probe out dc 0 ac 0", "Iprobe 0 out dc 0 ac 0"]
+    commands = ["op", "let node_v = v(n)", "let out_v = v(out)", "print node_v out_v",
+                "alter @vprobe[acmag]=1", "alter @iprobe[acmag]=0",
+                f"ac dec {per_decade} {start:g} {stop:g}", "wrdata loop_v.txt v(out) v(probe)",
+                "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
+                f"ac dec {per_decade} {start:g} {stop:g}", "wrdata loop_i.txt i(vprobe)"]
+    points = study.ac_points()
+    tables = [study.Table("loop_v", ["v(out)", "v(probe)"], points, True),
+              study.Table("loop_i", ["i(vprobe)"], points, True)]
+    return study.Deck(lines, commands, tables, ["node_v", "out_v"])
 
 
-def points():
-    per_decade, start, stop = AC
-    count = round(math.log10(stop / start) * per_decade) + 1
-    return [start * 10 ** (k / per_decade) for k in range(count)]
-
-
-def run(corner, case, vdd, sp, netlist):
+def run(corner, case, vdd, sp):
     folder = RUN / f"{case}_{corner}_vdd{vdd:g}_sp{sp:g}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
-    (folder / "comparator.spice").write_text(netlist)
-    (folder / "deck.sp").write_text(deck(corner, case, vdd, sp))
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        try:
-            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                     stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"{folder}: ngspice ran longer than {TIMEOUT} s") from None
-    if process.returncode != 0:
-        raise StudyError(f"{folder}: ngspice exited with {process.returncode}")
-    log = measure.read_text(folder / "run.log")
-    measure.check_log(log, str(folder))
-    state = measure.parse_figures(log, ["node_v", "out_v"], str(folder))
-    grid = points()
-    _, voltage = measure.parse_table(measure.read_text(folder / "loop_v.txt"), ["v(out)", "v(probe)"],
-                                     f"{folder}/loop_v.txt", grid, True)
-    frequencies, current = measure.parse_table(measure.read_text(folder / "loop_i.txt"), ["i(vprobe)"],
-                                               f"{folder}/loop_i.txt", grid, True)
+    state, data = study.simulate(folder, deck(corner, case, vdd, sp))
+    frequencies, voltage = data["loop_v"]
+    _, current = data["loop_i"]
     # i(vprobe) flows from the clamp gate back to OUT, so the current on into the gate is its negative
     gains = [measure.tian((v_x, v_y), -i_probe)
              for v_x, v_y, i_probe in zip(voltage["v(out)"], voltage["v(probe)"], current["i(vprobe)"])]
@@ -129,12 +92,14 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--all", action="store_true", help="every supply and set point, not only 1.2 V and 0.6 V")
     arguments = parser.parse_args()
-    if shutil.which("ngspice") is None or not SPICEINIT.is_file() or not NETLIST.is_file():
+    if shutil.which("ngspice") is None or shutil.which("stdbuf") is None or not study.SPICEINIT.is_file() \
+            or not NETLIST.is_file():
         print("comparator_loop: ngspice, the kit's .spiceinit or build/xschem/comparator.spice is missing "
               "(make netlists)", file=sys.stderr)
         return 1
     try:
-        netlist = break_clamp(NETLIST.read_text())
+        RUN.mkdir(parents=True, exist_ok=True)
+        (RUN / "comparator.spice").write_text(break_clamp(NETLIST.read_text()))
     except StudyError as error:
         print(f"comparator_loop: {error}", file=sys.stderr)
         return 1
@@ -143,7 +108,7 @@ def main():
 
     def one(task):
         try:
-            return task, run(*task, netlist), None
+            return task, run(*task), None
         except (StudyError, MeasureError) as error:
             return task, None, str(error)
 
@@ -166,7 +131,6 @@ def main():
     if least:
         lines += ["", f"least phase margin {least[0]:.1f} deg ({least[1]}), {len(results) - failed} of {len(results)} runs"]
     text = "\n".join(lines) + "\n"
-    RUN.mkdir(parents=True, exist_ok=True)
     (RUN / "summary.txt").write_text(text)
     print(text, end="")
     return 1 if failed else 0

@@ -1,10 +1,8 @@
 .subckt comparator VDD VDDC VSS VSSL GC GL SP NB N T TB  k=1
 *.PININFO VDD:B VDDC:B VSS:B VSSL:B GC:B GL:B SP:B NB:B N:B T:B TB:B
-XMc N GC VDDC VDDC sg13_lv_pmos w=3.5u l=7u ng=1 m=1
-XMl_s1 N GL Ml_1 VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'
-XMl_s2 Ml_1 GL Ml_2 VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'
-XMl_s3 Ml_2 GL Ml_3 VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'
-XMl_s4 Ml_3 GL VSSL VSS sg13_lv_nmos w=2u l=10u ng=1 m='2*k+4'
+XMc_s1 N GC Mc_1 VDDC sg13_lv_pmos w=2.5u l=6u ng=1 m=1
+XMc_s2 Mc_1 GC VDDC VDDC sg13_lv_pmos w=2.5u l=6u ng=1 m=1
+XMl N GL VSSL VSS sg13_lv_nmos w=1u l=8u ng=1 m='2*k+4'
 XM1 D1 N TAIL VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 XM2 D2 SP TAIL VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 XMt TAIL NB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=2
