@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 SCHEMATICS := copier_p copier_n
-NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/comparator.spice
+NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/comparator.spice build/xschem/comparator_stage.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall scaler nmirror_array
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -48,12 +48,12 @@ build/xschem/comparator.spice: xschem/comparator.sch xschem/comparator.sym xsche
 	@test -s $@
 	@python3 tools/netlist_check.py $@ comparator || { rm -f $@; exit 1; }
 
-# Regenerates the sizing table from ngspice operating points, and the copier schematics,
-# whose segment counts follow it; both are committed
+# Regenerates the sizing table from ngspice operating points, and the copier and comparator
+# schematics, whose segment counts follow it; all of them are committed
 sizes:
 	tclsh sizing/size.tcl
-	python3 xschem/draw_copier.py
-	python3 xschem/draw_comparator.py
+	tclsh xschem/draw_copier.tcl
+	tclsh xschem/draw_comparator.tcl
 
 signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \

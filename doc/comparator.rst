@@ -13,11 +13,17 @@ stage with a full swing, which decides. The other drives a clamp that holds the
 node just below SP while the leg wins. An inverter chain gives Tk and its
 complement.
 
-The schematic is xschem/comparator.sch, drawn by xschem/draw_comparator.py,
+The schematic is xschem/comparator.sch, drawn by xschem/draw_comparator.tcl,
 which takes the copy and leg sizes from the sizing table. `make netlists`
 netlists it below xschem/comparator_top.sch, because xschem writes the fold
 parameter k on the .subckt line only for a subcircuit below a top level, and
 checks the result with tools/netlist_check.py. The cell has no layout yet.
+
+The same script draws xschem/comparator_stage.sch, the comparator without its
+copy Mc and leg Ml, with the pins VDD VSS SP NB N T TB. Both schematics take
+their stage devices from one list in the script, so they cannot differ. The
+stage has no fold parameter and is netlisted on its own, and the netlist
+check's tests compare its devices with those of the comparator.
 
 Circuit
 =======
@@ -278,7 +284,7 @@ Sizing attempts
 
 The first stage trades speed against current and matching. These trial sizings
 were run with `signoff sim signoff/prims.toml BENCH --schematic` on scratch
-versions of xschem/draw_comparator.py and were not kept.
+versions of the comparator's generator and were not kept.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,7 @@ Circuit
 
 The table lists copier_p. In copier_n the same devices have the other type and
 the other rail. Both schematics are generated from one device list by
-xschem/draw_copier.py.
+xschem/draw_copier.tcl.
 
 .. list-table::
    :header-rows: 1

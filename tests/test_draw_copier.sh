@@ -6,9 +6,19 @@ work=$root/build/tests/draw_copier
 rm -rf "$work"
 mkdir -p "$work"
 
+# draw SCRIPT ARGUMENTS: runs a generator with tclsh or python3, as its name asks
+draw() {
+    local script=$root/$1
+    shift
+    case $script in
+        *.tcl) tclsh "$script" "$@" ;;
+        *) python3 "$script" "$@" ;;
+    esac
+}
+
 # matches CASE SCRIPT: the committed drawing is what SCRIPT draws
 matches() {
-    if python3 "$root/$2" --check > "$work/$1.out" 2>&1; then
+    if draw "$2" --check > "$work/$1.out" 2>&1; then
         echo "ok draw_copier.$1"
     else
         echo "not ok draw_copier.$1"
@@ -18,20 +28,20 @@ matches() {
 # follows CASE SCRIPT PATTERN REASON: a table changed by the sed PATTERN must change the drawing
 follows() {
     sed "$3" "$root/sizing/sizes.tcl" > "$work/$1.tcl"
-    if python3 "$root/$2" --check --sizes "$work/$1.tcl" > "$work/$1.out" 2>&1; then
+    if draw "$2" --check --sizes "$work/$1.tcl" > "$work/$1.out" 2>&1; then
         echo "not ok draw_copier.$1 ($4)"
     else
         echo "ok draw_copier.$1"
     fi
 }
 
-matches committed_matches xschem/draw_copier.py
-follows segments_follow_table xschem/draw_copier.py 's/^\(\s*copier_p\.copy\.segments\s*\)1$/\12/' \
+matches committed_matches xschem/draw_copier.tcl
+follows segments_follow_table xschem/draw_copier.tcl 's/^\(\s*copier_p\.copy\.segments\s*\)1$/\12/' \
     "a two-segment copy drew the committed schematic"
 
 # a table without the key must stop the script
 grep -v 'copier_n.unit.segments' "$root/sizing/sizes.tcl" > "$work/missing.tcl"
-if python3 "$root/xschem/draw_copier.py" --out "$work" --sizes "$work/missing.tcl" > "$work/missing.out" 2>&1; then
+if draw xschem/draw_copier.tcl --out "$work" --sizes "$work/missing.tcl" > "$work/missing.out" 2>&1; then
     echo "not ok draw_copier.missing_key (the script ran without copier_n.unit.segments)"
 elif grep -q "has no copier_n.unit.segments" "$work/missing.out"; then
     echo "ok draw_copier.missing_key"
@@ -40,9 +50,21 @@ else
 fi
 
 # COMPARATOR AND SCALER
-matches comparator_committed_matches xschem/draw_comparator.py
-follows comparator_leg_follows_table xschem/draw_comparator.py 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' \
+matches comparator_committed_matches xschem/draw_comparator.tcl
+follows comparator_leg_follows_table xschem/draw_comparator.tcl 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' \
     "a five-segment leg drew the committed schematic"
+
+# the stage drawing and its symbol, drawn afresh into a scratch folder
+mkdir -p "$work/comparator"
+if ! draw xschem/draw_comparator.tcl --out "$work/comparator" > "$work/stage.out" 2>&1; then
+    echo "not ok draw_copier.comparator_stage_matches (the script failed, see $work/stage.out)"
+elif cmp -s "$work/comparator/comparator_stage.sch" "$root/xschem/comparator_stage.sch" \
+        && cmp -s "$work/comparator/comparator_stage.sym" "$root/xschem/comparator_stage.sym"; then
+    echo "ok draw_copier.comparator_stage_matches"
+else
+    echo "not ok draw_copier.comparator_stage_matches (the committed stage differs from what the script draws)"
+fi
+
 matches scaler_schematic_matches schematics/draw_scaler.py
 follows scaler_unit_follows_table schematics/draw_scaler.py 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' \
     "a five-segment unit wrote the committed scaler schematic"

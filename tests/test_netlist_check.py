@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import subprocess
 import sys
 import tempfile
@@ -11,6 +12,7 @@ import line_result  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "netlist_check.py"
 CASES = ROOT / "tests" / "cases" / "netlist"
+NODE_DEVICE = re.compile(r"XM[cl](_s\d+)? ")  # the comparator's copy and leg
 
 
 class NetlistCheck(unittest.TestCase):
@@ -58,6 +60,21 @@ class NetlistCheck(unittest.TestCase):
     def test_comparator_ports(self):
         change = (".subckt comparator VDD VDDC VSS VSSL", ".subckt comparator VDD VSS VDDC VSSL")
         self.assert_fails(self.run_comparator(change), "expected VDD VDDC VSS VSSL", code=2)
+
+    # COMPARATOR STAGE
+    def run_stage(self, ports="VDD VSS SP NB N T TB"):
+        lines = [line for line in (CASES / "comparator.spice").read_text().splitlines()
+                 if not NODE_DEVICE.match(line)]
+        lines[0] = f".subckt comparator_stage {ports}"
+        return self.run_check("\n".join(lines) + "\n", form="comparator_stage")
+
+    def test_comparator_stage_matches(self):
+        result = self.run_stage()
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertIn("comparator_stage matches the sizing table (23 devices)", result.stdout)
+
+    def test_comparator_stage_ports(self):
+        self.assert_fails(self.run_stage("VDD VSS NB SP N T TB"), "expected VDD VSS SP NB N T TB", code=2)
 
     # SIZES
     def test_fixture_matches(self):
@@ -156,6 +173,18 @@ class NetlistCheck(unittest.TestCase):
         result = subprocess.run([sys.executable, TOOL, ROOT / "build" / "xschem" / "copier_n.spice", "copier_n"],
                                 capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_drawn_comparator_stage(self):
+        result = subprocess.run([sys.executable, TOOL, ROOT / "build" / "xschem" / "comparator_stage.spice",
+                                 "comparator_stage"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_drawn_stage_is_comparator_without_node(self):
+        def devices(name):
+            text = (ROOT / "build" / "xschem" / f"{name}.spice").read_text()
+            return [line for line in text.splitlines() if line.startswith("X")]
+        self.assertEqual(devices("comparator_stage"),
+                         [line for line in devices("comparator") if not NODE_DEVICE.match(line)])
 
 
 def main():

@@ -16,6 +16,7 @@ CELLS = {
     "copier_n": (COPIER_PORTS, "copier_n", COPIER_SIZED),
     "comparator": (["VDD", "VDDC", "VSS", "VSSL", "GC", "GL", "SP", "NB", "N", "T", "TB"], "copier_p",
                    {"Mc": ("copy", 1), "Ml": ("unit", "'2*k+4'")}),
+    "comparator_stage": (["VDD", "VSS", "SP", "NB", "N", "T", "TB"], "copier_p", {}),
 }
 TOLERANCE = 1e-6
 
