@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 SCHEMATICS := copier_p copier_n
-NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/comparator.spice build/xschem/comparator_stage.spice
+NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/comparator.spice build/xschem/folder8.spice build/xschem/comparator_stage.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall scaler nmirror_array
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all layouts netlists sizes signoff check-guard test clean
+.PHONY: all layouts netlists bench-inputs sizes signoff check-guard test clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists signoff
@@ -22,6 +22,8 @@ all: layouts netlists signoff
 layouts: $(GDS)
 
 netlists: $(NETLISTS)
+
+bench-inputs: build/bench/folder8.nodeset
 
 # Magic leaves its scratch files in the current folder, so every cell runs in its own
 build/gds/%.gds: cells/%.tcl cells/common.tcl $(LIB)
@@ -48,12 +50,26 @@ build/xschem/comparator.spice: xschem/comparator.sch xschem/comparator.sym xsche
 	@test -s $@
 	@python3 tools/netlist_check.py $@ comparator || { rm -f $@; exit 1; }
 
+# folder8 has no symbol yet; the netlist's ports follow the schematic's pins
+build/xschem/folder8.spice: xschem/folder8.sch xschem/comparator_stage.sch xschem/comparator_stage.sym xschem/xschemrc \
+		sizing/sizes.tcl lib/sizes.tcl tools/netlist_check.py
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem $< > build/xschem/folder8.out 2>&1 || { cat build/xschem/folder8.out; exit 1; }
+	@test -s $@
+	@python3 tools/netlist_check.py $@ folder8 || { rm -f $@; exit 1; }
+
+# The benches of folder8 start their operating point from these node voltages
+build/bench/folder8.nodeset: build/xschem/folder8.spice tools/nodesets.tcl
+	@mkdir -p build/bench
+	tclsh tools/nodesets.tcl $< $@
+
 # Regenerates the sizing table from ngspice operating points, and the copier and comparator
 # schematics, whose segment counts follow it; all of them are committed
 sizes:
 	tclsh sizing/size.tcl
 	tclsh xschem/draw_copier.tcl
 	tclsh xschem/draw_comparator.tcl
+	tclsh xschem/draw_folder8.tcl
 
 signoff: layouts netlists
 	@status=0; for config in $(CONFIGS); do \

@@ -97,7 +97,12 @@ Review of the plan
        tia run at five corners, and a run takes at most 20 s (60 s for the
        triangle). A whole CI run is timed on 2 cores before the benches are
        frozen.
-     - planned: the CI run of the folder layout issue, with its time given
+     - Measured in step 5 (doc/folder8.rst): a folder8 dc run on the
+       schematic takes 58 s to 226 s, a folds sample 304 s and a step run
+       35 s, each outside signoff at single corners, so no folder8
+       configuration runs in CI yet.
+
+       planned: the CI run of the folder layout issue, with its time given
        in the closing note.
    * - DR-6
      - The fold point of a ramp lags by sqrt(2 * C * dV * S). With 20 fF and
@@ -177,7 +182,9 @@ Review of the plan
      - low
      - A bias-good detector on the reference diode forces all Tk low and
        clamps X to VSS.
-     - planned: an operating point with IREF = 0 in tests/cases.
+     - The detector is drawn in xschem/folder8.sch (doc/folder8.rst).
+
+       planned: an operating point with IREF = 0 in tests/cases.
    * - DR-12
      - When a guard ring is deleted inside a block-level ring, a plain
        containment test still passes and the planted fault is not caught.
@@ -201,7 +208,11 @@ Review of the plan
        copier_p -26.0 to -5.4 nA at 0.6 V (14 of 15 corners ran), more than
        the 8 nA of the budget. Open.
 
-       planned: dc bench, transfer_error at all corners.
+       folder8 dc bench on the schematic, run outside signoff: transfer
+       error 15.2 nA at tt_27, 6.8 nA at ss_m25 and 19.3 nA at ff_125
+       (doc/folder8.rst).
+
+       planned: transfer_error at all corners in a folder8 configuration.
 
 Second review of the plan
 =========================
@@ -314,8 +325,13 @@ models, found five cases. The fixes are in the plan.
        ideal loop on the gate line. The copier study's Monte Carlo bench does
        the same.
 
-       planned: the folder8 dc bench and the crossing runs, with the slow
-       loop drawn.
+       The slow loop is drawn in xschem/folder8.sch. The folder8 dc bench
+       on the schematic puts the folds 1,021 nA to 1,022 nA apart at tt_27,
+       ss_m25 and ff_125 (doc/folder8.rst), and fold 7 89.5 nA high at
+       tt_27, as the copier's keep-alive offset predicts. The reference
+       drain's own share is not separated yet.
+
+       planned: the crossing runs.
    * - DR-19
      - Fold k compares (k + 2) uA in input terms, so folds 5 to 7 sat at 3.8
        to 3.0 sigma, and about one fixed seed in eight would fail the
@@ -345,7 +361,9 @@ models, found five cases. The fixes are in the plan.
        row), both open as miss:comparator_supply and
        miss:comparator_supply_trip.
 
-       planned: folder8 dc bench, supply_current over the whole sweep.
+       folder8 dc bench (benches/folder8_dc.sp) on the schematic, largest
+       VDD current over the whole sweep: 61.5 uA at tt_27, 60.8 uA at ss_m25
+       and 63.1 uA at ff_125, run outside signoff (doc/folder8.rst).
    * - DR-21
      - The DC fold point from 10 nA steps is known only within 5 nA, and the
        ramp lags by sqrt(4 * C * dV * S) in input terms because the copies
@@ -353,5 +371,69 @@ models, found five cases. The fixes are in the plan.
      - medium
      - The dc bench refines each fold point in 1 nA steps, and the triangle
        runs at 0.25 nA/us within 60 nA of each nominal fold point.
-     - planned: folder8 dc and triangle benches, and a test that compares
-       the lag at one ramp rate with the formula.
+     - The folder8 dc bench takes 1 nA steps from 15 nA below to 5 nA
+       above the 10 nA step at which each Tk rose, on a second rising pass
+       (doc/folder8.rst).
+
+       planned: the triangle bench, and a test that compares the lag at one
+       ramp rate with the formula.
+
+Fourth review of the plan
+=========================
+
+The fourth review revised the plan on the copier study, the comparator cell and
+the scaler test cell. None of its findings is covered by a run yet, and each
+names the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covered by
+   * - DR-22
+     - The seven leg drains swing with their comparator nodes and kick the
+       scaler's gate line. A step of every leg drain from 0.35 V to 1.2 V
+       leaves the IY sum 147 nA to 167 nA off 100 ns later, against a 20 nA
+       band.
+     - high
+     - The legs get a line of their own behind a series resistor, or a
+       cascode each with the reference drain at the same level.
+     - planned: the IY-sum figure of the folder8 step bench (step 7). The
+       step bench of step 5 gives settle_rise_ns and settle_fall_ns only.
+   * - DR-23
+     - With IREF stepped on and the scaler gate at 0 V, the IY sum needs
+       4.5 us to 7.1 us to come within 20 nA, against a 2 us power-up.
+     - medium
+     - A start-up boost on the scaler line, released by the bias-good
+       detector.
+     - planned: a power-up case in tests/cases (step 7).
+   * - DR-24
+     - Fold 7's sigma is 8.6 % higher at -25 C than at 27 C, so with 20 nA
+       of nominal error one corner's 40 samples fail with a probability of
+       6 % to 10 %.
+     - medium
+     - Copies and legs are sized for 4 sigma at the worst corner, and the
+       nominal fold error is held within 10 nA at every corner.
+     - planned: the folds bench in a folder8 configuration at every corner
+       (step 7). The dc bench of step 5 shows nominal fold errors of 89.5 nA
+       to 185.5 nA (doc/folder8.rst).
+   * - DR-25
+     - The CI budget summed to 71 core minutes for folder8 alone, with a
+       364-point folds sweep.
+     - medium
+     - One folds bench of at most 15 points a fold, dc and step runs of at
+       most 10 s, and the whole CI run timed on two cores.
+     - Step 5 measured the single runs (doc/folder8.rst): 58 s to 226 s for
+       a dc run and 304 s for a folds sample, so the budget is not met and
+       no folder8 configuration runs in CI.
+   * - DR-26
+     - 152 quarter units at 35 % utilisation need about 21,000 um2 with the
+       unit that the present copy needs, against 20,000 um2.
+     - medium
+     - The utilisation floor follows the unit, and step 6 measures what the
+       dense style reaches.
+     - planned: step 6's area table, and core_area on the folder layout.

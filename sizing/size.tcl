@@ -1173,6 +1173,13 @@ proc ::kurfold::sizing::results {units copies} {
             dict set table $form.$role.l [plain [dict get $pick l]]
             dict set table $form.$role.segments [dict get $pick segments]
         }
+
+        # every scaler leg has its own entry, drawn from the unit, so that one leg can be sized apart
+        foreach fold $folds {
+            foreach key {type w l segments} {
+                dict set table $form.leg.$fold.$key [dict get $table $form.unit.$key]
+            }
+        }
         set load [expr {$line_units * [dict get $copy cgg]}]
         dict set table $form.gate_load_ff [plain [expr {$load * 1e15}] 2]
         dict set table $form.out_gm_min_us [plain [expr {$settle_factor * $load / $line_settle * 1e6}] 2]

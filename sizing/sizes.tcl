@@ -11,6 +11,34 @@ namespace eval ::kurfold::sizes {
         copier_p.unit.w           2
         copier_p.unit.l           40
         copier_p.unit.segments    4
+        copier_p.leg.1.type       nmos
+        copier_p.leg.1.w          2
+        copier_p.leg.1.l          40
+        copier_p.leg.1.segments   4
+        copier_p.leg.2.type       nmos
+        copier_p.leg.2.w          2
+        copier_p.leg.2.l          40
+        copier_p.leg.2.segments   4
+        copier_p.leg.3.type       nmos
+        copier_p.leg.3.w          2
+        copier_p.leg.3.l          40
+        copier_p.leg.3.segments   4
+        copier_p.leg.4.type       nmos
+        copier_p.leg.4.w          2
+        copier_p.leg.4.l          40
+        copier_p.leg.4.segments   4
+        copier_p.leg.5.type       nmos
+        copier_p.leg.5.w          2
+        copier_p.leg.5.l          40
+        copier_p.leg.5.segments   4
+        copier_p.leg.6.type       nmos
+        copier_p.leg.6.w          2
+        copier_p.leg.6.l          40
+        copier_p.leg.6.segments   4
+        copier_p.leg.7.type       nmos
+        copier_p.leg.7.w          2
+        copier_p.leg.7.l          40
+        copier_p.leg.7.segments   4
         copier_p.gate_load_ff     2343.93
         copier_p.out_gm_min_us    503.95
         copier_p.sigma_fold_na.1  14.31
@@ -35,6 +63,34 @@ namespace eval ::kurfold::sizes {
         copier_n.unit.w           0.75
         copier_n.unit.l           17.5
         copier_n.unit.segments    2
+        copier_n.leg.1.type       pmos
+        copier_n.leg.1.w          0.75
+        copier_n.leg.1.l          17.5
+        copier_n.leg.1.segments   2
+        copier_n.leg.2.type       pmos
+        copier_n.leg.2.w          0.75
+        copier_n.leg.2.l          17.5
+        copier_n.leg.2.segments   2
+        copier_n.leg.3.type       pmos
+        copier_n.leg.3.w          0.75
+        copier_n.leg.3.l          17.5
+        copier_n.leg.3.segments   2
+        copier_n.leg.4.type       pmos
+        copier_n.leg.4.w          0.75
+        copier_n.leg.4.l          17.5
+        copier_n.leg.4.segments   2
+        copier_n.leg.5.type       pmos
+        copier_n.leg.5.w          0.75
+        copier_n.leg.5.l          17.5
+        copier_n.leg.5.segments   2
+        copier_n.leg.6.type       pmos
+        copier_n.leg.6.w          0.75
+        copier_n.leg.6.l          17.5
+        copier_n.leg.6.segments   2
+        copier_n.leg.7.type       pmos
+        copier_n.leg.7.w          0.75
+        copier_n.leg.7.l          17.5
+        copier_n.leg.7.segments   2
         copier_n.gate_load_ff     12104.06
         copier_n.out_gm_min_us    2602.37
         copier_n.sigma_fold_na.1  15.27

@@ -68,3 +68,16 @@ fi
 matches scaler_schematic_matches schematics/draw_scaler.py
 follows scaler_unit_follows_table schematics/draw_scaler.py 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' \
     "a five-segment unit wrote the committed scaler schematic"
+
+# FOLDER8
+matches folder8_committed_matches xschem/draw_folder8.tcl
+follows folder8_leg_follows_table xschem/draw_folder8.tcl 's/^\(\s*copier_p\.leg\.4\.segments\s*\)4$/\15/' \
+    "a five-segment leg 4 drew the committed folder"
+grep -v 'copier_p.leg.7.segments' "$root/sizing/sizes.tcl" > "$work/folder8_missing.tcl"
+if draw xschem/draw_folder8.tcl --check --sizes "$work/folder8_missing.tcl" > "$work/folder8_missing.out" 2>&1; then
+    echo "not ok draw_copier.folder8_missing_key (the script ran without copier_p.leg.7.segments)"
+elif grep -q "copier_p.leg.7.segments" "$work/folder8_missing.out"; then
+    echo "ok draw_copier.folder8_missing_key"
+else
+    echo "not ok draw_copier.folder8_missing_key (no message naming the key)"
+fi

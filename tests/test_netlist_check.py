@@ -186,6 +186,41 @@ class NetlistCheck(unittest.TestCase):
         self.assertEqual(devices("comparator_stage"),
                          [line for line in devices("comparator") if not NODE_DEVICE.match(line)])
 
+    # FOLDER8
+    def run_folder8(self, change=None):
+        netlist = (ROOT / "build" / "xschem" / "folder8.spice").read_text()
+        if change:
+            self.assertIn(change[0], netlist)
+            netlist = netlist.replace(*change)
+        return self.run_check(netlist, (ROOT / "sizing" / "sizes.tcl").read_text(), "folder8")
+
+    def test_drawn_folder8(self):
+        result = self.run_folder8()
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn("folder8 matches the sizing table", result.stdout)
+
+    def test_folder8_leg_width(self):
+        line = next(line for line in (ROOT / "build" / "xschem" / "folder8.spice").read_text().splitlines()
+                    if line.startswith("XMl4_s1 "))
+        width = re.search(r" w=(\S+)u ", line).group(1)
+        wider = line.replace(f" w={width}u ", f" w={float(width) * 2:g}u ")
+        self.assert_fails(self.run_folder8((line, wider)), "FAIL Ml4_s1: w")
+
+    def test_folder8_comparator_missing(self):
+        line = next(line for line in (ROOT / "build" / "xschem" / "folder8.spice").read_text().splitlines()
+                    if line.startswith("xc7 "))
+        self.assert_fails(self.run_folder8((line + "\n", "")), "6 instances of comparator_stage, expected 7", 2)
+
+    def test_folder8_stage_undefined(self):
+        text = (ROOT / "build" / "xschem" / "folder8.spice").read_text()
+        start = text.index(".subckt comparator_stage")
+        end = text.index(".ends", start) + len(".ends")
+        self.assert_fails(self.run_folder8((text[start:end], "")), "which the netlist does not define", 2)
+
+    def test_folder8_foreign_subckt(self):
+        self.assert_fails(self.run_folder8((".subckt comparator_stage", ".subckt other A\n.ends\n.subckt comparator_stage")),
+                          "subckt other, expected folder8", 2)
+
 
 def main():
     return line_result.run(NetlistCheck, "netlist_check")

@@ -18,6 +18,14 @@ CELLS = {
                    {"Mc": ("copy", 1), "Ml": ("unit", "'2*k+4'")}),
     "comparator_stage": (["VDD", "VSS", "SP", "NB", "N", "T", "TB"], "copier_p", {}),
 }
+FOLDER8_SIZED = dict(COPIER_SIZED)
+FOLDER8_SIZED.update({"Msr": ("unit", 30), "Msb": ("unit", 2), "Mbu": ("unit", 1)})
+FOLDER8_SIZED.update({f"Ml{k}": (f"leg.{k}", 2 * k + 4) for k in range(1, 8)})
+FOLDER8_SIZED.update({f"Mf{k}": ("unit", 4) for k in range(1, 8)})
+CELLS["folder8"] = (["VDD", "VSS", "IIN", "IREF", "IOUT"] + [f"T{k}" for k in range(1, 8)], "copier_p",
+                    FOLDER8_SIZED)
+# cells that a netlist may hold below its top cell, and how many instances the top holds
+INSTANCES = {"folder8": {"comparator_stage": 7}}
 TOLERANCE = 1e-6
 
 
@@ -49,33 +57,75 @@ def metres(text):
     return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
 
 
-def read_netlist(path, form, expected):
-    lines = Path(path).read_text().splitlines()
-    ports = None
-    devices = {}
-    for line in lines:
+def subckt_blocks(path):
+    blocks = {}
+    name = None
+    for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("*"):
             continue
         fields = line.split()
         head = fields[0].lower()
         if head == ".subckt":
-            if fields[1] != form:
-                raise CheckError(f"{path}: subckt {fields[1]}, expected {form}")
-            ports = [f for f in fields[2:] if "=" not in f]
-        elif head in (".ends", ".end"):
+            if name is not None:
+                raise CheckError(f"{path}: subckt {fields[1]} starts inside subckt {name}")
+            name = fields[1]
+            if name in blocks:
+                raise CheckError(f"{path}: subckt {name} is defined twice")
+            blocks[name] = ([f for f in fields[2:] if "=" not in f], [])
+        elif head == ".ends":
+            if name is None:
+                raise CheckError(f"{path}: .ends outside a subckt")
+            name = None
+        elif head == ".end":
             continue
-        elif head.startswith("x"):
-            model = next((f for f in fields[1:] if f in MODELS), None)
-            if model is None:
-                raise CheckError(f"{path}: {fields[0]} is not a kit device: {line}")
-            params = dict(f.split("=", 1) for f in fields if "=" in f)
-            devices[fields[0][1:]] = (model, params)
+        elif name is None:
+            raise CheckError(f"{path}: line outside a subckt: {line}")
         else:
-            raise CheckError(f"{path}: element that is not a kit device: {line}")
-    if ports is None:
-        raise CheckError(f"{path}: no .subckt line")
+            blocks[name][1].append(line)
+    if name is not None:
+        raise CheckError(f"{path}: subckt {name} has no .ends")
+    return blocks
+
+
+def read_block(path, name, ports, lines, expected, cells):
     if ports != expected:
-        raise CheckError(f"{path}: ports {' '.join(ports)}, expected {' '.join(expected)}")
+        raise CheckError(f"{path}: subckt {name} has ports {' '.join(ports)}, expected {' '.join(expected)}")
+    devices = {}
+    instances = {}
+    for line in lines:
+        fields = line.split()
+        if not fields[0].lower().startswith("x"):
+            raise CheckError(f"{path}: element that is not a kit device: {line}")
+        if fields[-1] in cells:
+            instances[fields[-1]] = instances.get(fields[-1], 0) + 1
+            continue
+        model = next((f for f in fields[1:] if f in MODELS), None)
+        if model is None:
+            raise CheckError(f"{path}: {fields[0]} is not a kit device: {line}")
+        params = dict(f.split("=", 1) for f in fields if "=" in f)
+        devices[fields[0][1:]] = (model, params)
+    return devices, instances
+
+
+def read_netlist(path, form, expected):
+    blocks = subckt_blocks(path)
+    if not blocks:
+        raise CheckError(f"{path}: no .subckt line")
+    if form not in blocks:
+        raise CheckError(f"{path}: subckt {', '.join(blocks)}, expected {form}")
+    allowed = INSTANCES.get(form, {})
+    for name, (ports, lines) in blocks.items():
+        if name != form and name not in allowed:
+            raise CheckError(f"{path}: subckt {name}, expected {form}")
+        if name != form:
+            read_block(path, name, ports, lines, CELLS[name][0], {})
+    ports, lines = blocks[form]
+    devices, instances = read_block(path, form, ports, lines, expected, allowed)
+    for name, count in allowed.items():
+        if instances.get(name, 0) != count:
+            raise CheckError(f"{path}: {form} holds {instances.get(name, 0)} instances of {name}, expected {count}")
+        if name not in blocks:
+            raise CheckError(f"{path}: {form} instantiates {name}, which the netlist does not define")
     return devices
 
 

@@ -92,7 +92,22 @@ proc ::kurfold::comparator::comparator_stage {} {
     return [render $sch]
 }
 
-# N, T and TB on the right, every other pin on the left
+# N, T and TB on the right, every other pin on the left, 40 apart
+proc ::kurfold::comparator::pin_places {ports} {
+    set places {}
+    set left [expr {[llength $ports] - 3}]
+    set k 0
+    foreach name $ports {
+        if {$k < $left} {
+            dict set places $name [list -100 [expr {40 * $k}]]
+        } else {
+            dict set places $name [list 100 [expr {40 * ($k - $left)}]]
+        }
+        incr k
+    }
+    return $places
+}
+
 proc ::kurfold::comparator::symbol {ports format template title} {
     set lines [list {v {xschem version=3.4.7 file_version=1.2}} {G {}} \
         "K {type=subcircuit\nformat=\"$format\"\ntemplate=\"$template\"\n}" {V {}} {S {}} {E {}}]

@@ -28,10 +28,10 @@ proc ::kurfold::schematic::read_sizes {{file {}}} {
     set sizes_file $file
 }
 
-proc ::kurfold::schematic::segment_counts {form} {
+proc ::kurfold::schematic::segment_counts {form {devices {copy unit}}} {
     variable sizes_file
     set counts {}
-    foreach device {copy unit} {
+    foreach device $devices {
         set key $form.$device.segments
         if {![info exists ::kurfold::sizes::size($key)]} {
             error "$sizes_file has no $key"
@@ -51,7 +51,7 @@ proc ::kurfold::schematic::create {form ports groups note {segments {}}} {
     variable count
     set sch [namespace current]::drawing[incr count]
     set $sch [dict create form $form ports $ports groups $groups note $note segments $segments \
-        devices {} passives {}]
+        devices {} passives {} instances {}]
     return $sch
 }
 
@@ -127,6 +127,14 @@ proc ::kurfold::schematic::passive {sch group name model plus minus args} {
     dict lappend drawing passives [list $group $name $model $plus $minus $args]
 }
 
+# A subcircuit symbol, with each pin given as {net x y} relative to the symbol's origin; pins
+# on the right (positive x) take their labels flipped
+proc ::kurfold::schematic::instance {sch group name symbol pins args} {
+    upvar #0 $sch drawing
+    check_group $sch $group $name
+    dict lappend drawing instances [list $group $name $symbol $pins $args]
+}
+
 # RENDERING
 proc ::kurfold::schematic::pin_label {sch lines_name x y net right} {
     upvar 1 $lines_name lines
@@ -188,6 +196,17 @@ proc ::kurfold::schematic::render {sch} {
             {name=$name $text model=$model spiceprefix=X m=1$body}"
         pin_label $sch lines $x [expr {$y - 30}] $plus 0
         pin_label $sch lines $x [expr {$y + 30}] $minus 0
+    }
+    foreach item [dict get $drawing instances] {
+        lassign $item group name symbol pins values
+        set x [expr {[dict get $column $group] + 100}]
+        set y [expr {[dict get $rows $group] * 120}]
+        dict incr rows $group 2
+        set attributes [string trim "name=$name [join [lmap {key value} $values {string cat $key = $value}]]"]
+        lappend lines "C {$symbol} $x $y 0 0 {$attributes}"
+        foreach {net dx dy} $pins {
+            pin_label $sch lines [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dx > 0}]
+        }
     }
     lappend lines "T {[dict get $drawing note]} -200 -160 0 0 0.3 0.3 {}"
     return "[join $lines \n]\n"
