@@ -82,7 +82,7 @@ check-guard: layouts
 	done; exit $$status
 
 # Every part runs even when an earlier one fails, so that CI shows all of them
-test: layouts netlists
+test: layouts netlists bench-inputs
 	@status=0; \
 	bash tests/run || status=1; \
 	$(MAKE) --no-print-directory check-guard || status=1; \

@@ -182,9 +182,11 @@ Review of the plan
      - low
      - A bias-good detector on the reference diode forces all Tk low and
        clamps X to VSS.
-     - The detector is drawn in xschem/folder8.sch (doc/folder8.rst).
-
-       planned: an operating point with IREF = 0 in tests/cases.
+     - The detector is drawn in xschem/folder8.sch. The case
+       tests/cases/folder8/iref_zero.sp (folder8_cases.iref_zero) holds the
+       operating point with IREF = 0 and IIN = 8 uA at tt_27: every Tk low,
+       the comparators' decision chains at the rails and no forward-biased
+       junction. VDD still draws 111.7 uA there (doc/folder8.rst).
    * - DR-12
      - When a guard ring is deleted inside a block-level ring, a plain
        containment test still passes and the planted fault is not caught.

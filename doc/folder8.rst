@@ -107,6 +107,14 @@ the initial guess. We found three restrictions.
   switching steering and dump path is therefore the main cause. The dc deck
   takes its 1 nA steps on a second rising pass after a fresh start, so it never
   steps back across a fold.
+- On the two expensive steps back (962 nA to 955 nA and 965 nA to 900 nA),
+  ``gminsteps=0`` gave 757 and 952 iterations (by source stepping), and an
+  rshunt of 1e9 or 1e10 Ohm made the first cheap (10 and 6 iterations) but
+  not the second (5,430 and 3,767). gmin 1e-10, itl2 400 and tighter pivoting
+  did not help. A dump node tied
+  to VDD, a bleed ten times larger, and a non-overlapping steering drive from
+  two skewed inverters did not help either, and the last made the start-up
+  ramp cost 5,017 iterations.
 - A transient with a maximum step of 0.2 us or more can end at a comparator switch
   with NaN node voltages and "timestep too small" (a 0.5 us step failed at tt_27,
   ss_m25 and ff_125, a 0.2 us step at two of them). With the step held to 50 ns
@@ -118,7 +126,8 @@ Run times and figures
 
 The decks were run with ngspice outside signoff, each in its own folder with
 the header of ``signoff sim`` and the corner's model section, on the schematic
-netlist of this commit.
+netlist of this commit. The runs predate the lines that stop a deck at a point
+that did not converge.
 
 .. list-table::
    :header-rows: 1
@@ -164,10 +173,29 @@ times its 3 s, and the step 3.5 times. A signoff configuration for folder8
 would take several hours on two cores, so none is committed yet, and every
 folder8 row stays on the pending list with these figures.
 
+Cases in tests/cases
+====================
+
+tests/test_folder8_cases.py runs two decks of tests/cases/folder8 at tt_27 on
+the schematic netlist.
+
+- iref_zero.sp is the operating point with IREF absent and IIN at 8 uA
+  (DR-11). Every Tk is low, every node of the comparators' decision chains
+  lies within 10 % of VDD of a rail, and no junction of a MOS device is
+  forward-biased by more than 0.1 V. In this operating point VDD still draws
+  111.7 uA and 21.3 uA flows out of IOUT into the load (IIN sits at 1.067 V),
+  which no case holds yet.
+- iout_open.sp ramps IIN to 4 uA, opens the load from 4 us to 6 us and checks
+  IOUT and every Tk 2 us after the load returns against their values just
+  before it opened, with the 20 nA settling band. IOUT comes back within
+  12.9 nA, but T4 switches high for about 1.5 us after the load returns
+  (6.09 us to 7.58 us) and takes fold 4's unit out of IOUT meanwhile. The case
+  runs with Gear integration, because the trapezoidal rule rings by 1 uA on
+  IOUT through the closed bench switch.
+
 Not built yet
 =============
 
 - signoff/folder8.toml, which waits for the run times above to come down.
-- The triangle bench, the IY-sum figure of the step bench (DR-22), the
-  scaler-leg fault, and the IREF = 0 and IOUT-open operating points in
-  tests/cases.
+- The triangle bench, the IY-sum figure of the step bench (DR-22) and the
+  scaler-leg fault.
