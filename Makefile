@@ -71,7 +71,7 @@ sizes:
 	tclsh xschem/draw_comparator.tcl
 	tclsh xschem/draw_folder8.tcl
 
-signoff: layouts netlists
+signoff: layouts netlists bench-inputs
 	@status=0; for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status

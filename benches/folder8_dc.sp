@@ -59,7 +59,8 @@ end
 let half = vtop/2
 
 * SWEEP
-let high = vector(7)*0
+* The folds rise in order, so only the next Tk is watched; the measurement checks the order.
+let next = 1
 let rise = vector(7)*0
 let grid = 10
 while grid <= 8000
@@ -73,13 +74,17 @@ while grid <= 8000
     echo Error: operating point $&done did not converge
     quit 1
   end
-  let k = 1
-  while k <= 7
-    if (high[k-1] = 0) & (v(t$&k)[done-1] > half)
-      let high[k-1] = 1
-      let rise[k-1] = grid
+  let last = done - 1
+  let more = 1
+  while more = 1
+    let more = 0
+    if next <= 7
+      if v(t$&next)[$&last] > half
+        let rise[next-1] = grid
+        let next = next + 1
+        let more = 1
+      end
     end
-    let k = k + 1
   end
   let grid = grid + 10
 end
@@ -87,7 +92,8 @@ end
 * FOLDS
 * Newton often fails where Tk falls again after a step back, so the 1 nA steps are taken on a
 * second rising pass after a fresh start. Each fold is crossed from 15 nA below the 10 nA step
-* at which Tk rose to 5 nA above it, and the input moves between folds in steps of at most 100 nA.
+* at which Tk rose to 5 nA above it, and the input moves between folds in steps of at most 50 nA;
+* the first move after a fold in steps of 100 nA took over 5,000 iterations at tt_27.
 alter iphase dc = 3e-6
 alter iin dc = 0
 alter iset dc = 0
@@ -127,7 +133,7 @@ while k <= 7
     if first > at
       alter iphase dc = 2e-6
       let from = at
-      let moves = ceil((first - from)/100)
+      let moves = ceil((first - from)/50)
       let move = 1
       while move < moves
         let at = from + (first - from)*move/moves

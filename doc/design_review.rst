@@ -97,10 +97,11 @@ Review of the plan
        tia run at five corners, and a run takes at most 20 s (60 s for the
        triangle). A whole CI run is timed on 2 cores before the benches are
        frozen.
-     - Measured in step 5 (doc/folder8.rst): a folder8 dc run on the
-       schematic takes 58 s to 226 s, a folds sample 304 s and a step run
-       35 s, each outside signoff at single corners, so no folder8
-       configuration runs in CI yet.
+     - Measured in step 5 (doc/folder8.rst): ``signoff run
+       signoff/folder8.toml`` with the dc and step benches takes 1,138 s on
+       two cores, one dc run 22 s to 137 s and one step run 23 s to 36 s. A
+       folds sample took 304 s and stopped on a failed point, so the folds
+       bench is not in the configuration.
 
        planned: the CI run of the folder layout issue, with its time given
        in the closing note.
@@ -210,11 +211,11 @@ Review of the plan
        copier_p -26.0 to -5.4 nA at 0.6 V (14 of 15 corners ran), more than
        the 8 nA of the budget. Open.
 
-       folder8 dc bench on the schematic, run outside signoff: transfer
-       error 15.2 nA at tt_27, 6.8 nA at ss_m25 and 19.3 nA at ff_125
-       (doc/folder8.rst).
+       folder8 dc bench on the schematic in ``signoff run
+       signoff/folder8.toml``: transfer error 5.2 nA to 26.2 nA at the
+       fourteen corners that give a value (doc/folder8.rst).
 
-       planned: transfer_error at all corners in a folder8 configuration.
+       planned: transfer_error on the extracted folder.
 
 Second review of the plan
 =========================
@@ -364,8 +365,9 @@ models, found five cases. The fixes are in the plan.
        miss:comparator_supply_trip.
 
        folder8 dc bench (benches/folder8_dc.sp) on the schematic, largest
-       VDD current over the whole sweep: 61.5 uA at tt_27, 60.8 uA at ss_m25
-       and 63.1 uA at ff_125, run outside signoff (doc/folder8.rst).
+       VDD current over the whole sweep: 60.2 uA to 66.5 uA (ff_27) at the
+       fourteen corners that give a value, in ``signoff run
+       signoff/folder8.toml`` (doc/folder8.rst).
    * - DR-21
      - The DC fold point from 10 nA steps is known only within 5 nA, and the
        ramp lags by sqrt(4 * C * dV * S) in input terms because the copies
@@ -421,17 +423,17 @@ names the run that will cover it.
      - Copies and legs are sized for 4 sigma at the worst corner, and the
        nominal fold error is held within 10 nA at every corner.
      - planned: the folds bench in a folder8 configuration at every corner
-       (step 7). The dc bench of step 5 shows nominal fold errors of 89.5 nA
-       to 185.5 nA (doc/folder8.rst).
+       (step 7). The dc bench of step 5 shows nominal fold errors of 66.5 nA
+       to 201.5 nA (doc/folder8.rst).
    * - DR-25
      - The CI budget summed to 71 core minutes for folder8 alone, with a
        364-point folds sweep.
      - medium
      - One folds bench of at most 15 points a fold, dc and step runs of at
        most 10 s, and the whole CI run timed on two cores.
-     - Step 5 measured the single runs (doc/folder8.rst): 58 s to 226 s for
-       a dc run and 304 s for a folds sample, so the budget is not met and
-       no folder8 configuration runs in CI.
+     - Step 5 measured the runs (doc/folder8.rst): 22 s to 137 s for a dc
+       run and 304 s for a folds sample, so the budget is not met. CI runs
+       signoff/folder8.toml with the dc and step benches only.
    * - DR-26
      - 152 quarter units at 35 % utilisation need about 21,000 um2 with the
        unit that the present copy needs, against 20,000 um2.

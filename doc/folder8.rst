@@ -124,10 +124,118 @@ the initial guess. We found three restrictions.
 Run times and figures
 =====================
 
-The decks were run with ngspice outside signoff, each in its own folder with
-the header of ``signoff sim`` and the corner's model section, on the schematic
-netlist of this commit. The runs predate the lines that stop a deck at a point
-that did not converge.
+signoff/folder8.toml holds the dc and step benches. ``signoff run
+signoff/folder8.toml`` on two cores (``taskset -c 0,1``) ran the 45 dc runs
+(IOUT at 0.45 V, 0.6 V and 0.75 V) and the 15 step runs in 1,138 s. One dc run
+took 22 s to 137 s and one step run 23 s to 36 s, two runs sharing the two
+cores. The figures with IOUT at 0.6 V are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transfer error (nA)
+     - fold error (nA)
+     - fold 1, fold 7 (nA)
+     - supply (uA)
+   * - tt_m25
+     - 16.6
+     - 66.5
+     - 939.5, 7066.5
+     - 61.8
+   * - tt_27
+     - 15.2
+     - 89.5
+     - 955.5, 7089.5
+     - 61.5
+   * - tt_125
+     - 11.9
+     - 90.5
+     - 945.5, 7090.5
+     - 61.6
+   * - ss_m25
+     - 6.8
+     - 185.5
+     - 814.5, 6941.5
+     - 60.8
+   * - ss_27
+     - 6.4
+     - 144.5
+     - 855.5, 6990.5
+     - 60.4
+   * - ss_125
+     - 5.2
+     - 116.5
+     - 883.5, 7032.5
+     - 60.2
+   * - ff_m25
+     - 26.2
+     - 201.5
+     - 1081.5, 7201.5
+     - 63.1
+   * - ff_27
+     - 24.1
+     - 193.5
+     - 1071.5, 7193.5
+     - 66.5
+   * - ff_125
+     - 19.3
+     - 147.5
+     - 1019.5, 7147.5
+     - 63.1
+   * - sf_m25
+     - 11.0
+     - 78.5
+     - 921.5, 7045.5
+     - 61.5
+   * - sf_27
+     - 10.5
+     - 72.5
+     - 941.5, 7072.5
+     - 61.2
+   * - sf_125
+     - 7.2
+     - 82.5
+     - 940.5, 7082.5
+     - 61.2
+   * - fs_m25
+     - 22.1
+     - 101.5
+     - 972.5, 7101.5
+     - 62.1
+   * - fs_27
+     - no value
+     - no value
+     - 
+     - no value
+   * - fs_125
+     - 16.9
+     - 106.5
+     - 961.5, 7106.5
+     - 61.9
+
+- The transfer error and the supply are met at fourteen corners. At fs_27 a
+  point of the 1 nA pass failed gmin stepping, source stepping and ngspice's
+  transient fallback, so that run gives no figures.
+- The fold error is not met anywhere. At tt_27 fold 7 lies 89.5 nA high,
+  which is the copier's keep-alive offset that the copier study found (a
+  fold 7 mean of -89.6 nA in its Monte Carlo, counted as copy minus leg, so
+  negative when the fold point lies high). The folds are 1,021 nA to
+  1,022 nA apart at tt_27, ss_m25 and ff_125. The copier keeps that
+  keep-alive in this step, and step 7 replaces it.
+- With IOUT at 0.75 V the transfer error reaches 48.9 nA (ff_m25), and 17 of
+  the 30 stretch cases are over 30 nA; at 0.45 V it is 9.9 nA to 37.4 nA.
+- No step run gives a figure. IOUT has not settled 2 us after the rising
+  edge at any corner: at tt_27 it still drifts by 1.3 nA per 80 ns (908 nA at
+  3 us), and outside signoff it is 108 nA 2 us after the falling edge against
+  -15 nA at DC.
+- The scaler-leg fault (tests/faults/scaler_leg_half_width.patch) ran once
+  in a trial configuration, in 591 s. signoff does not judge a fault on a
+  row that fails without it, so the fault is not listed until the fold error
+  is met.
+
+The folds bench is not in the configuration. Two runs at tt_27 outside signoff
+gave no figures:
 
 .. list-table::
    :header-rows: 1
@@ -135,43 +243,17 @@ that did not converge.
    * - run
      - time
      - result
-   * - dc, tt_27
-     - 102 s
-     - transfer error 15.2 nA, fold error 89.5 nA (fold 7 at 7089.5 nA,
-       fold 1 at 955.5 nA), supply 61.5 uA
-   * - dc, ss_m25
-     - 133 s
-     - transfer error 6.8 nA, fold error 185.5 nA (fold 1 at 814.5 nA),
-       supply 60.8 uA
-   * - dc, ff_125
-     - 58 s
-     - transfer error 19.3 nA, fold error 147.5 nA (fold 7 at 7147.5 nA),
-       supply 63.1 uA
-   * - dc, fs_27
-     - 226 s
-     - an operating point of the second pass failed (ngspice's last resort,
-       an operating point by transient, failed too), no figures
-   * - folds, tt_27
+   * - folds, tt_27, 5 nA
      - 304 s
      - steps back across folds fell back to gmin stepping, and a failed point
-       left the search without points of fold 3, no figures
-   * - step, tt_27
-     - 35 s
-     - IOUT still drifts by 1.3 nA per 80 ns 2 us after the rising edge
-       (908 nA at 3 us), and is 108 nA 2 us after the falling edge against
-       -15 nA at DC, so neither edge settles within its segment
+       left the search without points of fold 3
+   * - folds, tt_27, 1 nA, ``gminsteps=0``
+     - 450 s
+     - source stepping failed on the 83rd point and the deck stopped there
 
-The transfer error is met at these corners, and the fold error is not. Fold 1
-lies between -185.5 nA (ss_m25) and +19.5 nA (ff_125) of 1 uA, and the folds
-are 1,021 nA to 1,022 nA apart at all three corners instead of 1,000 nA. At
-tt_27 fold 7 lies 89.5 nA high, which is the copier's keep-alive offset that
-the copier study found (a fold 7 mean of -89.6 nA in its Monte Carlo, counted
-as copy minus leg, so negative when the fold point lies high). The copier keeps
-that keep-alive in this step, and step 7 replaces it. The
-dc runs are 6 to 23 times the 10 s budget of the plan, the folds sample 100
-times its 3 s, and the step 3.5 times. A signoff configuration for folder8
-would take several hours on two cores, so none is committed yet, and every
-folder8 row stays on the pending list with these figures.
+A folds sample therefore costs 100 times the plan's 3 s, and the 600 samples of
+fold_point_mc would take about a day on two cores. The dc runs are two to fourteen
+times the plan's 10 s, and the step runs two to four times.
 
 Cases in tests/cases
 ====================
@@ -196,6 +278,7 @@ the schematic netlist.
 Not built yet
 =============
 
-- signoff/folder8.toml, which waits for the run times above to come down.
-- The triangle bench, the IY-sum figure of the step bench (DR-22) and the
-  scaler-leg fault.
+- The folds and triangle benches in signoff/folder8.toml, which wait for steps
+  back across a fold to converge.
+- The IY-sum figure of the step bench (DR-22), and the scaler-leg fault in the
+  configuration.
