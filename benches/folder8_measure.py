@@ -41,7 +41,7 @@ def live_rows(columns, names):
         raise MeasureError("no row reaches the full supply")
     if abs(rows[0]["iin"]) > 1e-6:
         raise MeasureError(f"the first row at the full supply has IIN {rows[0]['iin']:.6g} nA, not 0")
-    return rows, top
+    return rows
 
 
 def iout(row):
@@ -97,7 +97,7 @@ def dc(folder):
         raise MeasureError("dc.txt holds no second start, so the 1 nA steps were not taken")
     kept = [index for index, phase in enumerate(phases) if phase != 3]
     columns = {name: [values[index] for index in kept] for name, values in columns.items()}
-    rows, _ = live_rows(columns, names)
+    rows = live_rows(columns, names)
     for row in rows:
         row["phase"] = round(row["v(phase)"])
     grid = [row for row in rows if row["phase"] == 0]
@@ -149,7 +149,7 @@ def dc(folder):
 def search(folder, resolution):
     names = ["v(set)", "v(win)", "i(viout)", "supply"] + LEVELS
     columns = read_table(Path(folder) / "folds.txt", names, scale="v-sweep")
-    rows, _ = live_rows(columns, names)
+    rows = live_rows(columns, names)
     spent = {k: 0 for k in range(1, FOLDS + 1)}
     pending = 0
     for row in rows[1:]:
