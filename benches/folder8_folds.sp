@@ -1,4 +1,4 @@
-folder8 fold points, a bisection on Tk within 150 nA of each k x 1 uA
+folder8 fold points, a rising walk and a bisection on Tk within 150 nA of each k x 1 uA
 .param vout=0.6
 
 Vdd vdd 0 {vdd}
@@ -58,15 +58,19 @@ end
 let half = vtop/2
 
 * SEARCH
-* The input moves to the lower window edge in steps of at most 350 nA, visits both edges and
-* halves the bracket until it is at most res nA wide (5 nA: 6 halvings of the 300 nA window).
-let res = 5
+* The input rises to the lower window edge in steps of 50 nA, walks up in steps of 50 nA until
+* Tk rises, and halves that bracket to res nA. Moves of 100 nA or more after a fold, and rising
+* steps of 300 nA across it, took thousands of iterations at tt_27, where 50 nA steps take two or
+* three. After the bisection the input returns to the lowest point above the fold before it moves
+* on. v(win) is k on the points of fold k's search and 0 on the moves.
+let res = 1
+let step = 50
 let at = 0
 let k = 1
 while k <= 7
   let low = k*1000 - 150
   let high = k*1000 + 150
-  let moves = ceil((low - at)/350)
+  let moves = ceil((low - at)/step)
   let from = at
   let move = 1
   while move <= moves
@@ -87,20 +91,18 @@ while k <= 7
     let move = move + 1
   end
   let below = at
-  let at = high
-  alter iin dc = at*1e-9
-  alter iset dc = at*1e-9
-  let done = done + 1
-  delete all
-  stop after $&done
-  resume
-  if length(v(vdd)) < done
-    echo Error: operating point $&done did not converge
-    quit 1
+  let above = 0
+  if v(t$&k)[done-1] > half
+    let above = at
   end
-  let above = at
-  while above - below > res
-    let at = (below + above)/2
+  while above = 0
+    if at >= high
+      break
+    end
+    let at = at + step
+    if at > high
+      let at = high
+    end
     alter iin dc = at*1e-9
     alter iset dc = at*1e-9
     let done = done + 1
@@ -117,7 +119,40 @@ while k <= 7
       let below = at
     end
   end
+  if above > below
+    while above - below > res
+      let at = floor((below + above)/2)
+      alter iin dc = at*1e-9
+      alter iset dc = at*1e-9
+      let done = done + 1
+      delete all
+      stop after $&done
+      resume
+      if length(v(vdd)) < done
+        echo Error: operating point $&done did not converge
+        quit 1
+      end
+      if v(t$&k)[done-1] > half
+        let above = at
+      else
+        let below = at
+      end
+    end
+  end
   alter iwin dc = 0
+  if at < above
+    let at = above
+    alter iin dc = at*1e-9
+    alter iset dc = at*1e-9
+    let done = done + 1
+    delete all
+    stop after $&done
+    resume
+    if length(v(vdd)) < done
+      echo Error: operating point $&done did not converge
+      quit 1
+    end
+  end
   let k = k + 1
 end
 delete all

@@ -15,6 +15,7 @@ WINDOW = 150.0  # nA, folds search window either side of k x IF
 EXCLUDE = 10.0  # nA left out of the transfer error either side of a fold point
 ROUNDING = 1e-6  # nA, what the unit conversions may leave
 MIN_DROP = 500.0  # nA, least fall of IOUT at a fold
+SEARCH_POINTS = 15  # operating points inside one fold window
 EDGE = 0.05  # nA; v(set) reads IIN through 1 MOhm beside gmin
 BAND = 0.02  # settling band, a share of the output step
 EDGE_TIME = 1e-9  # s, input edge
@@ -150,34 +151,30 @@ def search(folder, resolution):
     names = ["v(set)", "v(win)", "i(viout)", "supply"] + LEVELS
     columns = read_table(Path(folder) / "folds.txt", names, scale="v-sweep")
     rows = live_rows(columns, names)
-    spent = {k: 0 for k in range(1, FOLDS + 1)}
-    pending = 0
-    for row in rows[1:]:
+    for row in rows:
         window = round(row["v(win)"])
         if abs(row["v(win)"] - window) > 0.01 or not 0 <= window <= FOLDS:
             raise MeasureError(f"a row at IIN {row['iin']:.6g} nA has the window {row['v(win)']:.6g}")
-        if window == 0:
-            pending += 1
-        else:
-            spent[window] += 1 + pending
-            pending = 0
     folds = {}
     for k in range(1, FOLDS + 1):
         window = [row for row in rows if abs(row["v(win)"] - k) < 0.25]
         if not window:
             raise MeasureError(f"no search points of fold {k}")
+        if len(window) > SEARCH_POINTS:
+            raise MeasureError(f"the search of fold {k} took {len(window)} operating points")
         points = sorted((row["iin"], iout(row), row["high"][k - 1]) for row in window)
         low, high = k * FOLD - WINDOW, k * FOLD + WINDOW
+        if any(x < low - EDGE or x > high + EDGE for x, _, _ in points):
+            raise MeasureError(f"the search of fold {k} left its window {low:.0f} to {high:.0f} nA")
         at_low = [p[2] for p in points if abs(p[0] - low) < EDGE]
-        at_high = [p[2] for p in points if abs(p[0] - high) < EDGE]
-        if len(at_low) != 1 or len(at_high) != 1:
-            raise MeasureError(f"the search of fold {k} did not visit both window edges once")
+        if len(at_low) != 1:
+            raise MeasureError(f"the search of fold {k} visited its lower edge {len(at_low)} times")
         if at_low[0]:
             raise MeasureError(f"fold {k} lies below its window: T{k} is high at {low:.0f} nA")
-        if not at_high[0]:
-            raise MeasureError(f"fold {k} lies above its window: T{k} is low at {high:.0f} nA")
-        if spent[k] > 15:
-            raise MeasureError(f"the search of fold {k} took {spent[k]} operating points")
+        if not any(p[2] for p in points):
+            if abs(points[-1][0] - high) < EDGE:
+                raise MeasureError(f"fold {k} lies above its window: T{k} is low at {high:.0f} nA")
+            raise MeasureError(f"the search of fold {k} stopped at {points[-1][0]:.6g} nA with T{k} low")
         changes = [j for j in range(len(points) - 1) if points[j][2] != points[j + 1][2]]
         if len(changes) == 1 and points[changes[0] + 1][0] - points[changes[0]][0] > resolution + EDGE:
             raise MeasureError(f"the search of fold {k} ended with a bracket of "

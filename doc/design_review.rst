@@ -100,8 +100,8 @@ Review of the plan
      - Measured in step 5 (doc/folder8.rst): ``signoff run
        signoff/folder8.toml`` with the dc and step benches takes 1,138 s on
        two cores, one dc run 22 s to 137 s and one step run 23 s to 36 s. A
-       folds sample took 304 s and stopped on a failed point, so the folds
-       bench is not in the configuration.
+       nominal folds sample (rising walk and bisection to 1 nA) takes 176 s
+       at tt_27, so the folds bench is not in the configuration.
 
        planned: the CI run of the folder layout issue, with its time given
        in the closing note.
@@ -432,7 +432,9 @@ names the run that will cover it.
      - One folds bench of at most 15 points a fold, dc and step runs of at
        most 10 s, and the whole CI run timed on two cores.
      - Step 5 measured the runs (doc/folder8.rst): 22 s to 137 s for a dc
-       run and 304 s for a folds sample, so the budget is not met. CI runs
+       run and 176 s for a nominal folds sample at tt_27, where each step
+       down across a fold falls back to source stepping, so the budget is
+       not met. CI runs
        signoff/folder8.toml with the dc and step benches only.
    * - DR-26
      - 152 quarter units at 35 % utilisation need about 21,000 um2 with the

@@ -68,8 +68,10 @@ IIN and IREF from a bench supply.
        from 15 nA below to 5 nA above the step at which each Tk rose
      - transfer_error_na, fold_error_na, supply_ua
    * - folder8_folds.sp
-     - each fold searched within 150 nA of k x 1 uA, both window edges and a
-       bisection on Tk to 5 nA, IOUT interpolated through the middle of the drop
+     - each fold searched within 150 nA of k x 1 uA: moves of 50 nA to the
+       lower window edge, a rising walk of 50 nA steps until Tk rises and a
+       bisection of that bracket to 1 nA, at most 15 points a window, IOUT
+       interpolated through the middle of the drop
      - fold_error_na
    * - folder8_step.sp
      - IIN 0 to 8 uA at 1 us and back at 3 us, 1 ns edges, to 5 us
@@ -90,7 +92,7 @@ solver, 2,650 and 2,749 iterations).
 
 The DC decks walk IIN between the points of one dc analysis of a dummy source
 (``stop after``, ``alter``, ``resume``), because a new analysis starts again from
-the initial guess. We found three restrictions.
+the initial guess. We found these restrictions.
 
 - A .nodeset starts the first operating point in 8 iterations at tt_27, but ngspice
   applies it again on every ``resume``, and every point beyond the first fold
@@ -115,6 +117,22 @@ the initial guess. We found three restrictions.
   to VDD, a bleed ten times larger, and a non-overlapping steering drive from
   two skewed inverters did not help either, and the last made the start-up
   ramp cost 5,017 iterations.
+- The cost of a step back is that of the downward crossing alone. At tt_27 a
+  1 nA step from 956 nA to 955 nA (T1 falls) took 975 iterations, because
+  Newton fails from the upper state and ngspice falls back to source stepping;
+  with itl2 at 1,000 it took 6,356. The steps from 1,000 nA down to 956 nA with
+  T1 still high took 3 to 5 each. The state at 956 nA is the same within
+  1.5 uV and IOUT within 0.01 pA whether it is reached on a rising walk or after
+  a step back, so there is no second DC state. Just below the fold the
+  comparator's inverter input (xc1.a) sits at 0.85 V, so the decision chain is
+  still in its linear region there.
+- Rising steps stay cheap. A walk from 0 to 7.6 uA took 568 iterations for 152
+  points of 50 nA (6.3 s with the start) and 1,037 for 380 points of 20 nA
+  (8.8 s) at tt_27, at most 28 iterations at a point. Moves of 100 nA or more
+  just after a fold, and rising steps of 300 nA across one, took thousands.
+- A .nodeset that holds only T1 near 0 V makes every resumed point above fold 1
+  cost 10 iterations against 2 to 3 without it, which is the same effect as
+  the first restriction.
 - A transient with a maximum step of 0.2 us or more can end at a comparator switch
   with NaN node voltages and "timestep too small" (a 0.5 us step failed at tt_27,
   ss_m25 and ff_125, a 0.2 us step at two of them). With the step held to 50 ns
@@ -234,26 +252,27 @@ cores. The figures with IOUT at 0.6 V are these.
   row that fails without it, so the fault is not listed until the fold error
   is met.
 
-The folds bench is not in the configuration. Two runs at tt_27 outside signoff
-gave no figures:
+The folds bench is not in the configuration. The search now walks up to each
+fold and halves only the last 50 nA bracket. One run of benches/folder8_folds.sp
+at tt_27 on one core (kit corner libraries, outside signoff) took 176 s and
+found the folds at 955.50, 1,981.50, 3,005.50, 4,027.50, 5,049.49, 6,069.50 and
+7,089.99 nA, a fold error of 90.0 nA. tests/test_folder8_folds.py runs the dc
+and folds decks side by side at tt_27 and holds the two sets of fold points
+within 2 nA. In its run the largest difference was 1.0 nA, at fold 4
+(4,027.50 nA from the search against 4,028.50 nA from the dc sweep), and the
+two decks took 207 s.
 
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - time
-     - result
-   * - folds, tt_27, 5 nA
-     - 304 s
-     - steps back across folds fell back to gmin stepping, and a failed point
-       left the search without points of fold 3
-   * - folds, tt_27, 1 nA, ``gminsteps=0``
-     - 450 s
-     - source stepping failed on the 83rd point and the deck stopped there
-
-A folds sample therefore costs 100 times the plan's 3 s, and the 600 samples of
-fold_point_mc would take about a day on two cores. The dc runs are two to fourteen
-times the plan's 10 s, and the step runs two to four times.
+The earlier search, both window edges and a bisection of the whole window,
+took 568 s at tt_27 at 1 nA (145,436 iterations). In the new one the walk and
+the moves cost tens of iterations a fold, and the bisection steps down across
+the fold one to three times a fold, each time through source stepping
+(975 iterations or more). A sample therefore still costs about two to three
+minutes, against the plan's 3 s, and the 600 samples of fold_point_mc would
+take about 29 hours of one core. The row stays open until a step down across a
+fold is cheap, which the comparator of step 7 has to give (its decision chain
+sits in its linear region just below the fold today), or until the search can
+do without it. The dc runs also stay two to fourteen times the plan's 10 s and
+the step runs two to four times.
 
 Cases in tests/cases
 ====================

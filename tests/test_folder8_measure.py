@@ -88,28 +88,44 @@ def folds_row(iin, window, points, supply=VDD):
     return [iin, window, iout, supply] + levels
 
 
-def folds_rows(points=POINTS, resolution=5.0):
-    """Rows in the order of the folds deck, a bisection on Tk within 150 nA of each k x 1 uA."""
+def folds_rows(points=POINTS, resolution=1.0, step=50.0):
+    """Rows in the order of the folds deck: moves to the lower edge of each window, a rising walk
+    until Tk rises, a bisection of that bracket and a step back up to its upper end."""
     rows = [folds_row(0.0, 0, points, VDD * share) for share in RAMP]
     at = 0.0
     for k, point in enumerate(points, 1):
         low, high = k * 1000.0 - 150, k * 1000.0 + 150
         start = at
-        moves = math.ceil((low - start) / 350)
+        moves = math.ceil((low - start) / step)
         for move in range(1, moves + 1):
             at = start + (low - start) * move / moves
             rows.append(folds_row(at, k if move == moves else 0, points))
-        below, above = at, high
-        rows.append(folds_row(high, k, points))
-        at = high
-        while above - below > resolution:
-            at = (below + above) / 2
+        below, above = at, (at if at > point else None)
+        while above is None and at < high:
+            at = min(at + step, high)
             rows.append(folds_row(at, k, points))
             if at > point:
                 above = at
             else:
                 below = at
+        if above is not None:
+            while above - below > resolution:
+                at = (below + above) / 2
+                if resolution >= 1:
+                    at = math.floor(at)
+                rows.append(folds_row(at, k, points))
+                if at > point:
+                    above = at
+                else:
+                    below = at
+            if at < above:
+                at = above
+                rows.append(folds_row(at, 0, points))
     return rows
+
+
+def window_points(rows, fold):
+    return sum(1 for row in rows if row[1] == fold)
 
 
 def write_folds(folder, rows):
@@ -186,13 +202,17 @@ class Folder8Measure(unittest.TestCase):
         self.assertGreater(abs(middle - 11.5), 1e-4)
 
     def test_folds_hand_figure(self):
-        # Fold 3 at 3012 nA: the bisection visits 3000, 3075, 3037.5, 3018.75, 3009.375 and 3014.0625 nA,
-        # stops at a 4.6875 nA bracket and reads its middle, 3011.71875 nA. Every other fold is closer.
-        write_folds(self.folder, folds_rows())
-        found, folds = self.figures("folds", "--resolution", "5")
+        # Fold 3 at 3012 nA: the walk from 2850 nA finds T3 high at 3050 nA, and the bisection visits
+        # 3025, 3012, 3018, 3015 and 3013 nA. The bracket 3012 to 3013 nA reads its middle, 3012.5 nA,
+        # because the ideal folder has sides of unit slope. Every other fold is closer.
+        rows = folds_rows()
+        self.assertEqual([row[0] for row in rows if row[1] == 3],
+                         [2850.0, 2900.0, 2950.0, 3000.0, 3050.0, 3025.0, 3012.0, 3018.0, 3015.0, 3013.0])
+        write_folds(self.folder, rows)
+        found, folds = self.figures("folds", "--resolution", "1")
         self.assertEqual(list(found), ["fold_error_na"])
-        self.assertAlmostEqual(folds[3], 3011.71875, delta=0.01)
-        self.assertAlmostEqual(found["fold_error_na"], 11.71875, delta=0.01)
+        self.assertAlmostEqual(folds[3], 3012.5, delta=0.01)
+        self.assertAlmostEqual(found["fold_error_na"], 12.5, delta=0.01)
 
     # LIMITS
     def test_exclude_limit(self):
@@ -211,18 +231,23 @@ class Folder8Measure(unittest.TestCase):
                                    msg=f"fold 2 at {folds[2]} nA, 1 nA steps moved by {shifts.get(2, 0.0)} nA")
 
     def test_operating_point_limit(self):
-        # Two moves with the window at 0, both edges and the halvings: 11 halvings to 0.15 nA make
-        # 15 operating points a fold and 12 halvings to 0.1 nA make 16.
-        write_folds(self.folder, folds_rows(resolution=0.15))
-        self.figures("folds", "--resolution", "0.15")
-        write_folds(self.folder, folds_rows(resolution=0.1))
-        self.assert_fails("the search of fold 1 took 16 operating points", "folds", "--resolution", "0.1")
+        # Fold 1 at 1003 nA with a walk of 25 nA: 1 edge, 7 walk points and the halvings of the 25 nA
+        # bracket make 13 points at 1 nA, 15 at 0.25 nA and 16 at 0.125 nA.
+        for resolution, count in ((0.25, 15), (0.125, 16)):
+            rows = folds_rows(resolution=resolution, step=25.0)
+            self.assertEqual(window_points(rows, 1), count)
+            write_folds(self.folder, rows)
+            if count <= 15:
+                self.figures("folds", "--resolution", str(resolution))
+            else:
+                self.assert_fails("the search of fold 1 took 16 operating points",
+                                  "folds", "--resolution", str(resolution))
 
     def test_resolution_limit(self):
-        # 6 halvings of the 300 nA window leave a bracket of 4.6875 nA
-        write_folds(self.folder, folds_rows(resolution=5.0))
-        self.figures("folds", "--resolution", "4.6875")
-        self.assert_fails("the search of fold 1 ended with a bracket of 4.6875 nA", "folds", "--resolution", "3.6875")
+        # The bisection stops at a 1 nA bracket
+        write_folds(self.folder, folds_rows())
+        self.figures("folds", "--resolution", "1")
+        self.assert_fails("the search of fold 1 ended with a bracket of 1 nA", "folds", "--resolution", "0.9")
 
     def test_min_drop(self):
         for drop, passes in ((501.0, True), (499.0, False)):
@@ -251,10 +276,10 @@ class Folder8Measure(unittest.TestCase):
             self.assertAlmostEqual(found["fold_error_na"], 40.5, delta=0.01, msg=largest)
             self.assertAlmostEqual(found["supply_ua"], 70.0, delta=0.001, msg=largest)
 
-            # The search brackets mirror each other: [1037.5, 1042.1875] and [6957.8125, 6962.5] nA
+            # The search brackets mirror each other: 1040 to 1041 nA and 6959 to 6960 nA
             write_folds(self.folder, folds_rows(points))
-            found, _ = self.figures("folds", "--resolution", "5")
-            self.assertAlmostEqual(found["fold_error_na"], 39.84375, delta=0.01, msg=largest)
+            found, _ = self.figures("folds", "--resolution", "1")
+            self.assertAlmostEqual(found["fold_error_na"], 40.5, delta=0.01, msg=largest)
 
     # WINDOW
     def test_fold_outside_window(self):
@@ -263,11 +288,22 @@ class Folder8Measure(unittest.TestCase):
         for point, pattern in cases:
             points = [point if k == 3 else value for k, value in enumerate(POINTS, 1)]
             write_folds(self.folder, folds_rows(points))
-            self.assert_fails(pattern, "folds", "--resolution", "5")
+            self.assert_fails(pattern, "folds", "--resolution", "1")
         for point in (2850.0, 3149.9):
             points = [point if k == 3 else value for k, value in enumerate(POINTS, 1)]
             write_folds(self.folder, folds_rows(points))
-            self.figures("folds", "--resolution", "5")
+            self.figures("folds", "--resolution", "1")
+
+    def test_search_cut_short(self):
+        # A walk that ends below the upper edge with T3 low, and a point outside the window
+        rows = folds_rows()
+        cut = [row for row in rows if not (row[1] == 3 and row[0] > 2950)]
+        write_folds(self.folder, cut)
+        self.assert_fails("the search of fold 3 stopped at 2950 nA with T3 low", "folds", "--resolution", "1")
+        outside = [list(row) for row in rows]
+        next(row for row in outside if row[1] == 3 and row[0] == 2900.0)[0] = 2849.0
+        write_folds(self.folder, [folds_row(row[0], row[1], POINTS, row[3]) for row in outside])
+        self.assert_fails("the search of fold 3 left its window 2850 to 3150 nA", "folds", "--resolution", "1")
 
     # BROKEN INPUTS
     def check_broken(self, arguments, write, name, column):
@@ -295,7 +331,7 @@ class Folder8Measure(unittest.TestCase):
 
     def test_broken_tables(self):
         self.check_broken(["dc"], lambda: write_dc(self.folder, dc_rows()), "dc.txt", "i(vdd)")
-        self.check_broken(["folds", "--resolution", "5"], lambda: write_folds(self.folder, folds_rows()),
+        self.check_broken(["folds", "--resolution", "1"], lambda: write_folds(self.folder, folds_rows()),
                           "folds.txt", "v(win)")
 
     def test_broken_dc_sweep(self):
@@ -330,7 +366,7 @@ class Folder8Measure(unittest.TestCase):
         self.assert_fails("--resolution five is not a number", "folds", "--resolution", "five")
         self.assert_fails("usage", "triangle")
         self.assert_fails("no run folder", "dc", folder=False)
-        self.assert_fails("no run folder", "folds", "--resolution", "5", folder=False)
+        self.assert_fails("no run folder", "folds", "--resolution", "1", folder=False)
 
     # SUPPLY
     def test_supply_falls(self):
@@ -342,7 +378,7 @@ class Folder8Measure(unittest.TestCase):
         rows = folds_rows()
         rows[-3][3] = 1.19
         write_folds(self.folder, rows)
-        self.assert_fails("the supply falls to 1.19 V at row", "folds", "--resolution", "5")
+        self.assert_fails("the supply falls to 1.19 V at row", "folds", "--resolution", "1")
 
 
 if __name__ == "__main__":
