@@ -6,7 +6,9 @@ Every primitive is a proc of the Tcl package ``kurfold`` (lib/), called inside M
 with the ihp-sg13g2 technology loaded. It takes one dict of parameters in um, checks
 all of them before it paints anything, and draws into the current edit cell. A value
 that the kit cannot draw is rejected with an error that names the parameter and the
-rule, and the cell is left untouched. Coordinates are on the 5 nm grid.
+rule, and the cell is left untouched. An error in a size nested in another primitive's
+parameters names its part as well (``unit l 0.1 um is below ...``). Coordinates are on
+the 5 nm grid.
 
 device
 ======
@@ -142,7 +144,9 @@ it) is a unit with its drain tied to its source and its gate on the gate line.
        rows with a drain track for every device (LU.a, LU.b)
    * - ``devices``
      - pairs of name and unit count, ``{REF 32 L1 6 ...}``; the names become pins
-     - a letter and then letters and digits, each name once, counts of 1 or more.
+     - a letter and then letters and digits, each name once in any case, none of
+       G, CAS, VDD, VSS or the keys of the returned dict (bbox, units, centre,
+       layout, ring), counts of 1 or more.
        At most one device may have an odd count, and then the grid needs an odd
        number of rows, because only one device can own the centre site
    * - ``rows``

@@ -29,10 +29,10 @@ namespace eval kurfold {
         }
         set checked [dict create type $type outputs $outputs]
         foreach part {mirror cascode amp tap} {
-            dict set checked $part [device_check [dict merge [dict get $params $part] [list type $type]]]
+            dict set checked $part [part_check $part [dict merge [dict get $params $part] [list type $type]]]
         }
         foreach part {load} {
-            dict set checked $part [device_check [dict merge [dict get $params $part] [list type $other]]]
+            dict set checked $part [part_check $part [dict merge [dict get $params $part] [list type $other]]]
         }
         variable tie_above
         variable strap_under

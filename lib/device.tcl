@@ -86,6 +86,14 @@ namespace eval kurfold {
             segments $segments seglength [expr {$l / $segments}]]
     }
 
+    # device_check on a size nested in another primitive's parameters; its errors name the part
+    proc part_check {part params} {
+        if {[catch {device_check $params} checked]} {
+            error [regsub {^kurfold: } $checked "kurfold: $part "]
+        }
+        return $checked
+    }
+
     proc device {params} {
         set d [device_check $params]
         return [device_draw $d]

@@ -8,6 +8,7 @@ namespace eval kurfold {
     variable array_pitch 600     ;# drain track pitch
     variable array_strap 500     ;# clearance on both sides of a tie strap
     variable array_clear 600     ;# clearance inside the ring
+    variable array_taken {G CAS VDD VSS bbox units centre layout ring}
 
     # A ratioed mirror array. Every device is made of equal units of one finger, which share one
     # gate line and one source rail and are placed in point-symmetric pairs about the array centre,
@@ -20,19 +21,24 @@ namespace eval kurfold {
                 error "kurfold: mirror_array needs parameter '$key'"
             }
         }
-        set unit [device_check [dict merge [dict get $params unit] \
+        set unit [part_check unit [dict merge [dict get $params unit] \
             [list type [dict get $params type] nf 1]]]
         set devices [dict get $params devices]
         if {[llength $devices] < 2 || [llength $devices] % 2 != 0} {
             error "kurfold: devices '$devices' must be pairs of name and unit count"
         }
+        # Pin names and the keys of the returned dict are taken, and SPICE reads names in any case
+        variable array_taken
         set names {}
         set total 0
         foreach {name count} $devices {
             if {![regexp {^[A-Za-z][A-Za-z0-9]*$} $name]} {
                 error "kurfold: device name '$name' must be a letter followed by letters and digits"
             }
-            if {$name in $names} {
+            if {[lsearch -exact -nocase $array_taken $name] >= 0} {
+                error "kurfold: device name '$name' is taken by a pin or key of the array"
+            }
+            if {[lsearch -exact -nocase $names $name] >= 0} {
                 error "kurfold: device '$name' is named twice"
             }
             if {![string is integer -strict $count] || $count < 1} {
@@ -85,7 +91,7 @@ namespace eval kurfold {
         # them and those of their drains above, so both sides of the row are track zones
         set cascode {}
         if {[dict exists $params cascode]} {
-            set cascode [device_check [dict merge [dict get $params cascode] \
+            set cascode [part_check cascode [dict merge [dict get $params cascode] \
                 [list type [dict get $params type] nf 1]]]
             set wc [dict get $cascode w]
             set lower [expr {-$array_clear - ([llength $names] - 1) * $array_pitch - 150 - 980}]

@@ -227,6 +227,16 @@ test cascode_mirror.tap_length_past {a tap longer than the mirror devices} -body
 test cascode_mirror.load_past {a load below the smallest finger, checked before anything is drawn} -body {
     rejected [list kurfold::cascode_mirror [dict replace $small load {w 0.335 l 1}]] "*w 0.335 um*"
 } -result rejected
+test cascode_mirror.part_named {an error of each part's size names the part} -body {
+    set named {}
+    foreach part {mirror cascode amp load tap} {
+        if {[rejected [list kurfold::cascode_mirror [dict replace $small $part {w 0.335 l 1}]] \
+                "kurfold: $part w 0.335 um is below*"] eq "rejected"} {
+            lappend named $part
+        }
+    }
+    set named
+} -result {mirror cascode amp load tap}
 test cascode_mirror.lu_inside {the widest NMOS row that straps keep within 20 um of a substrate tie} -body {
     drawn [list kurfold::cascode_mirror [dict replace $small mirror {w 38.02 l 1} tap {w 0.5 l 1}]]
 } -result drawn
@@ -330,6 +340,25 @@ test mirror_array.name_past {a device name that is no pin name} -body {
 } -result rejected
 test mirror_array.name_twice {a device named twice} -body {
     rejected [list kurfold::mirror_array [dict replace $pair devices {A 4 A 2}]] "*device 'A' is named twice*"
+} -result rejected
+test mirror_array.name_pin_past {a device named after a pin of the array} -body {
+    set refused {}
+    foreach name {G CAS VSS VDD g vss bbox units centre layout ring} {
+        if {[rejected [list kurfold::mirror_array [dict replace $pair devices [list A 4 $name 2]]] \
+                "*device name '$name' is taken by a pin or key of the array*"] eq "rejected"} {
+            lappend refused $name
+        }
+    }
+    set refused
+} -result {G CAS VSS VDD g vss bbox units centre layout ring}
+test mirror_array.name_case_twice {two device names that differ only in case, as SPICE reads them} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair devices {A 4 a 2}]] "*device 'a' is named twice*"
+} -result rejected
+test mirror_array.unit_named {an error of the unit's size names the unit} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair unit {w 1 l 0.1}]] "kurfold: unit l 0.1 um is below*"
+} -result rejected
+test mirror_array.cascode_named {an error of the cascode's size names the cascode} -body {
+    rejected [list kurfold::mirror_array [dict replace $pair cascode {w 0.335 l 1}]] "kurfold: cascode w 0.335 um is below*"
 } -result rejected
 test mirror_array.devices_past {a name without a count} -body {
     rejected [list kurfold::mirror_array [dict replace $pair devices {A 4 B}]] "*pairs of name and unit count*"
