@@ -6,7 +6,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SCHEMATICS := copier_p copier_n
 NETLISTS := $(SCHEMATICS:%=build/xschem/%.spice) build/xschem/comparator.spice build/xschem/folder8.spice build/xschem/comparator_stage.spice
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
-CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall scaler nmirror_array
+CELLS := nmirror_large nmirror_small pmirror device_limits pmirror_wide pmirror_long nmirror_tall scaler nmirror_array \
+	draw_a02 draw_a06 draw_a07 draw_a13 draw_c01 draw_c05
 GDS := $(CELLS:%=build/gds/%.gds)
 LIB := $(wildcard lib/*.tcl)
 CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
@@ -14,7 +15,7 @@ CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all layouts netlists bench-inputs sizes signoff check-guard test clean
+.PHONY: all layouts netlists bench-inputs sizes schematics signoff check-guard test clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists signoff
@@ -26,7 +27,7 @@ netlists: $(NETLISTS)
 bench-inputs: build/bench/folder8.nodeset
 
 # Magic leaves its scratch files in the current folder, so every cell runs in its own
-build/gds/%.gds: cells/%.tcl cells/common.tcl $(LIB)
+build/gds/%.gds: cells/%.tcl cells/common.tcl cells/primitives.tcl sizing/sizes.tcl $(LIB)
 	@mkdir -p build/run/$* build/gds
 	cd build/run/$* && MAGIC_SCRIPT=$(CURDIR)/cells/$*.tcl GDS_DIR=$(CURDIR)/build/gds \
 		$(MAGIC) $(CURDIR)/tools/magic_batch.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
@@ -67,9 +68,14 @@ build/bench/folder8.nodeset: build/xschem/folder8.spice tools/nodesets.tcl
 # schematics, whose segment counts follow it; all of them are committed
 sizes:
 	tclsh sizing/size.tcl
+	tclsh schematics/write.tcl
 	tclsh xschem/draw_copier.tcl
 	tclsh xschem/draw_comparator.tcl
 	tclsh xschem/draw_folder8.tcl
+
+# The schematics of the cells of one primitive, written from cells/primitives.tcl and committed
+schematics:
+	tclsh schematics/write.tcl
 
 signoff: layouts netlists bench-inputs
 	@status=0; for config in $(CONFIGS); do \

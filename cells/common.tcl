@@ -23,3 +23,19 @@ proc finish_cell {name pins ports} {
     gds write [file join $out $name.gds]
     puts "wrote [file join $out $name.gds]"
 }
+
+# Draws a cell of cells/primitives.tcl with its pins in the order of the primitive's netlist
+proc draw_primitive {name} {
+    global root
+    source [file join $root lib sizes.tcl]
+    source [file join $root cells primitives.tcl]
+    set cells [primitive_cells]
+    if {![dict exists $cells $name]} {
+        error "cells/primitives.tcl has no cell $name"
+    }
+    lassign [dict get $cells $name] primitive params
+    start_cell $name
+    set pins [kurfold::$primitive $params]
+    finish_cell $name $pins [kurfold::${primitive}_ports $params]
+    return $pins
+}

@@ -1,24 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
-source [file join $root lib sizes.tcl]
 
-# The folder's scaler in quarter units of IF/4: reference 32, leg k has 2k units and the four
-# that balance the copy's half of the keep-alive, each fold unit IY has 4
-set devices {REF 32}
-for {set k 1} {$k <= 7} {incr k} {
-    lappend devices L$k [expr {2 * $k + 4}]
-}
-for {set k 1} {$k <= 7} {incr k} {
-    lappend devices Y$k 4
-}
-
-start_cell scaler
-set pins [kurfold::mirror_array [dict create \
-    type n \
-    unit [dict create w [kurfold::size copier_p unit w] l [kurfold::size copier_p unit l]] \
-    devices $devices \
-    rows 8]]
-set ports [concat [dict keys $devices] G VSS]
-finish_cell scaler $pins $ports
+set pins [draw_primitive scaler]
 
 # the unit map, a committed view of this cell that signoff compares with this build
 set map [open [file join $::env(GDS_DIR) scaler.map] w]

@@ -194,8 +194,8 @@ of 2/40 um from the sizing table in four segments, the reference of 32 units, le
 seven fold units of 4, in 8 rows of 18. Because the copier study chose the PMOS copier,
 the scaler is NMOS and sits in a substrate ring, where the PMOS scaler of the NMOS copier
 would have had an n-well ring. Its schematic, schematics/scaler.spice, is
-written by schematics/draw_scaler.py from the same device list and the sizing table,
-apart from the layout code, with every dummy as its own chain of segments. The array
+written by schematics/write.tcl from the same entry of cells/primitives.tcl and the
+sizing table, with every dummy as its own chain of segments. The array
 bench (benches/array.sp) feeds 8 uA into REF, holds its drain at 0.6 V with an ideal
 loop on G, holds every output at 0.6 V and prints the error of each output against its
 multiple of the reference (prims row array_ratio_error, 0.2 %). tests/test_array_bench.sh
@@ -217,3 +217,22 @@ site of the committed map. It uses the kit's 0.110 Ohm per square for Metal1
 tt_27. The largest source rise is 0.063 mV, and the largest ratio error that the rails
 add is 0.032 % (Y4), against the row's 0.2 %. This is a calculation on a resistor
 network, not an extraction.
+
+Netlists
+========
+
+lib/netlist.tcl writes a SPICE subcircuit for each primitive from the same parameters, for
+LVS: ``device_netlist`` (pins S, D, G and the bulk B), ``mirror_array_netlist`` (the device
+names, G, CAS under cascodes, and the rail) and ``cascode_mirror_netlist`` (IN, OUT1 to
+OUTn, VDD, VSS). The pins come in the order that the cells label them, and
+``mirror_array_ports`` and ``cascode_mirror_ports`` give that order to the cell scripts. The
+writer calls the parameter checks and, for an array, the placement of units on sites, but
+none of the drawing code. A device of one segment is one instance of the fingers' whole
+width, and a segmented device is a series stack for each finger. An array's spare sites are
+units with drain and source on the rail and the gate on G, and its dummies (the ring of dummy
+rows and the end of each row) have every terminal on the rail. tests/netlist.test checks
+the pins, widths, stacks, spare and dummy counts and a refused parameter on small cases.
+
+In a ``signoff run signoff/prims.toml --only lvs,drc`` and ``--only pex`` on a copy of this
+tree, the fifteen laid-out cells passed lvs, drc and pex, six of them against the new
+draw_ schematics.

@@ -65,9 +65,18 @@ else
     echo "not ok draw_copier.comparator_stage_matches (the committed stage differs from what the script draws)"
 fi
 
-matches scaler_schematic_matches schematics/draw_scaler.py
-follows scaler_unit_follows_table schematics/draw_scaler.py 's/^\(\s*copier_p\.unit\.segments\s*\)4$/\15/' \
-    "a five-segment unit wrote the committed scaler schematic"
+# PRIMITIVE CELLS
+matches primitives_schematics_match schematics/write.tcl
+follows scaler_unit_follows_table schematics/write.tcl 's/^\(\s*copier_p\.unit\.w\s*\)2$/\11.5/' \
+    "a 1.5 um unit wrote the committed scaler schematic"
+grep -v 'copier_p.unit.l' "$root/sizing/sizes.tcl" > "$work/scaler_missing.tcl"
+if draw schematics/write.tcl --check --sizes "$work/scaler_missing.tcl" > "$work/scaler_missing.out" 2>&1; then
+    echo "not ok draw_copier.scaler_missing_key (the script ran without copier_p.unit.l)"
+elif grep -q "copier_p.unit.l" "$work/scaler_missing.out"; then
+    echo "ok draw_copier.scaler_missing_key"
+else
+    echo "not ok draw_copier.scaler_missing_key (no message naming the key)"
+fi
 
 # FOLDER8
 matches folder8_committed_matches xschem/draw_folder8.tcl

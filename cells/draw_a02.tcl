@@ -1,0 +1,3 @@
+source [file join [file dirname [info script]] common.tcl]
+
+draw_primitive draw_a02
