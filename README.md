@@ -73,7 +73,7 @@ The comparator of one fold is xschem/comparator.sch, drawn by xschem/draw_compar
 
 ## Documents and study
 
-doc/primitives.rst gives the parameters and pins of every primitive, doc/cascode_mirror.rst the circuit of the regulated cascode mirror and the study that chose it, doc/copier_study.rst the copier study, and doc/design_review.rst the findings of the plan's reviews with the test or run that covers each. The study's sweeps are in study/cascode_mirror/sweep.py and run outside CI, except its own check.
+doc/primitives.rst gives the parameters and pins of every primitive, doc/area.rst the area budget beside the drawn areas, doc/cascode_mirror.rst the circuit of the regulated cascode mirror and the study that chose it, doc/copier_study.rst the copier study, and doc/design_review.rst the findings of the plan's reviews with the test or run that covers each. The study's sweeps are in study/cascode_mirror/sweep.py and run outside CI, except its own check.
 
 ## Tests
 
