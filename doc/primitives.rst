@@ -56,7 +56,8 @@ drawn by ``guard_ring``.
 guard_ring
 ==========
 
-A closed ring of tie diffusion with a continuous contact row and a Metal1 rail. The
+A closed ring of tie diffusion with a row of single contact cuts at most 2 um apart and a
+continuous Metal1 rail. The
 ``p`` ring is p+ substrate tie. The ``n`` ring is n+ tie, and its n-well covers the
 whole box with 0.24 um beyond the ring (NW.e).
 
@@ -79,8 +80,11 @@ whole box with 0.24 um beyond the ring (NW.e).
      - lower edges of tie straps across the hole, in increasing order, default none
      - every part of the hole between straps at least 0.62 um high (NW.a)
 
-The side contact rows stop one contact space short of the corners, so that the cut
-arrays of two sides never meet. A strap is a contacted tie of the ring's width and kind
+The cuts of each side are spread evenly from end to end, and a row too short for two
+cuts a contact space apart has one in its middle. Continuous rows of cuts made Magic's
+resistance extraction take minutes a cell (its time grew with the cube of the cuts in a
+tie row), and single cuts every 2 um take it to seconds. The side contact rows stop one
+contact space short of the corners, so that the cuts of two sides never meet. A strap is a contacted tie of the ring's width and kind
 that runs from the left side to the right side with its own Metal1 bar, so the ring
 becomes a ladder. The proc returns the four Metal1 ``rails``, the Metal1 bars of the
 ``straps`` and the ``outer`` and ``inner`` boxes.
@@ -201,22 +205,23 @@ loop on G, holds every output at 0.6 V and prints the error of each output again
 multiple of the reference (prims row array_ratio_error, 0.2 %). tests/test_array_bench.sh
 runs the bench on ideal stand-ins with known errors.
 
-In `signoff run signoff/prims.toml` on this commit the scaler is clean in drc and lvs,
-its extraction passes, its unit map equals the committed one, and array_ratio_error is
-at most 0.000198 % at the five corners (ff_125 worst) against 0.2 %. The spacing fault
+In an earlier `signoff run signoff/prims.toml`, with the wiring extracted as
+capacitance only, the scaler was clean in drc and lvs, its unit map equalled the
+committed one, and array_ratio_error was at most 0.000198 % at the five corners (ff_125
+worst) against 0.2 %. The spacing fault
 (tests/faults/mirror_array_spacing.patch, units 400 nm closer) fails drc as it must.
-The cell covers 104,440 um2. Its wiring is extracted as capacitance only, because
-Magic's resistance extraction of its 800 gates ran past 11 minutes of one core, and a
-second attempt past half an hour, and both were stopped. The figure therefore leaves
-out the drop along the Metal1 source rails. Each row carries about 4.5 uA on a rail
-0.98 um wide, fed from both ends. study/scaler/rails.py (outside CI, tested in
-tests/test_scaler_rails.py against two small networks with closed-form node voltages) puts that drop on every
-site of the committed map. It uses the kit's 0.110 Ohm per square for Metal1
-(RSH_RES_METAL1), one unit pitch of rail beyond each row end, and the unit's loss of
-1.215 % of its current per mV of source rise, taken from an ngspice operating point at
-tt_27. The largest source rise is 0.063 mV, and the largest ratio error that the rails
-add is 0.032 % (Y4), against the row's 0.2 %. This is a calculation on a resistor
-network, not an extraction.
+The cell covers 104,440 um2, and its wiring is extracted with resistance and
+capacitance. With tie cuts every 2 um its extraction took 32 s of one core, against
+more than 11 minutes (stopped) with continuous cut rows. study/scaler/rails.py (outside
+CI, tested in tests/test_scaler_rails.py against two small networks with closed-form
+node voltages) puts the drop along the Metal1 source rails on every site of the
+committed map, with the kit's 0.110 Ohm per square for Metal1 (RSH_RES_METAL1), one unit
+pitch of rail beyond each row end, and the unit's loss of 1.215 % of its current per mV
+of source rise from an ngspice operating point at tt_27. It gives a largest source rise
+of 0.063 mV and a largest ratio error of 0.032 % at Y4. The array bench on the extracted
+cell (``signoff sim signoff/prims.toml array --corner tt_27`` on a copy of this tree)
+gave 0.0329 % at Y4, the same output and within 0.001 % of the calculation, against the
+row's 0.2 %.
 
 Netlists
 ========

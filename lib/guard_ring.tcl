@@ -57,6 +57,40 @@ namespace eval kurfold {
     }
 
     # The box is the hole: the ring's diffusion starts at its edge
+    variable tie_pitch 2000      ;# most distance between the cuts of a tie row
+
+    # Single cuts along a contact stripe, spread evenly from end to end at most tie_pitch apart.
+    # Continuous rows of cuts made Magic's resistance extraction grow with the cube of their count.
+    proc tie_cuts {layer x1 y1 x2 y2} {
+        set cont [rules::rule cont_size]
+        if {$x2 - $x1 >= $y2 - $y1} {
+            foreach x [tie_steps [expr {$x2 - $x1 - $cont}]] {
+                paint $layer [expr {$x1 + $x}] $y1 [expr {$x1 + $x + $cont}] $y2
+            }
+        } else {
+            foreach y [tie_steps [expr {$y2 - $y1 - $cont}]] {
+                paint $layer $x1 [expr {$y1 + $y}] $x2 [expr {$y1 + $y + $cont}]
+            }
+        }
+    }
+
+    # Offsets of the cuts along a stripe whose cuts may start anywhere in 0 to span; a stripe too
+    # short for two cuts a contact space apart gets one in its middle
+    proc tie_steps {span} {
+        variable tie_pitch
+        set cont [rules::rule cont_size]
+        set grid [rules::rule grid]
+        if {$span < $cont + [rules::rule cont_space]} {
+            return [list [expr {$span / 2 / $grid * $grid}]]
+        }
+        set count [expr {($span + $tie_pitch - 1) / $tie_pitch}]
+        set steps {}
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend steps [expr {$span * $k / $count / $grid * $grid}]
+        }
+        return $steps
+    }
+
     proc guard_ring {params} {
         set r [guard_ring_check $params]
         return [guard_ring_draw $r]
@@ -97,14 +131,14 @@ namespace eval kurfold {
         set cy1 [expr {$oy1 + $inset}]
         set cx2 [expr {$ox2 - $inset}]
         set cy2 [expr {$oy2 - $inset}]
-        paint $diffcont $cx1 $cy1 $cx2 [expr {$cy1 + $cont}]
-        paint $diffcont $cx1 [expr {$cy2 - $cont}] $cx2 $cy2
+        tie_cuts $diffcont $cx1 $cy1 $cx2 [expr {$cy1 + $cont}]
+        tie_cuts $diffcont $cx1 [expr {$cy2 - $cont}] $cx2 $cy2
         # Side rows stop a contact space short of the corners, so the cut arrays never meet
         set space [rules::rule cont_space]
         set sy1 [expr {$cy1 + $cont + $space}]
         set sy2 [expr {$cy2 - $cont - $space}]
-        paint $diffcont $cx1 $sy1 [expr {$cx1 + $cont}] $sy2
-        paint $diffcont [expr {$cx2 - $cont}] $sy1 $cx2 $sy2
+        tie_cuts $diffcont $cx1 $sy1 [expr {$cx1 + $cont}] $sy2
+        tie_cuts $diffcont [expr {$cx2 - $cont}] $sy1 $cx2 $sy2
 
         set metal [expr {max($width - 40, 260)}]
         set mi [expr {($width - $metal) / 2}]
@@ -124,7 +158,7 @@ namespace eval kurfold {
             foreach strap [dict get $r straps] {
                 set top [expr {$strap + $width}]
                 paint $diff $x1 $strap $x2 $top
-                paint $diffcont [expr {$x1 + $space}] [expr {$strap + $inset}] \
+                tie_cuts $diffcont [expr {$x1 + $space}] [expr {$strap + $inset}] \
                     [expr {$x2 - $space}] [expr {$strap + $inset + $cont}]
                 set rect [list [expr {$x1 - $mi}] [expr {$strap + $mi}] [expr {$x2 + $mi}] [expr {$top - $mi}]]
                 paint m1 {*}$rect

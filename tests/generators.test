@@ -163,6 +163,15 @@ test generators.unsegmented_length {a 10 um device stays one device} -body {
 } -result {1 10}
 
 # GUARD RING
+test guard_ring.tie_single {a row just too short for two cuts a contact space apart has one in its middle} -body {
+    kurfold::tie_steps 335
+} -result 165
+test guard_ring.tie_two {a row just long enough for two} -body {
+    kurfold::tie_steps 340
+} -result {0 340}
+test guard_ring.tie_pitch {cuts at most 2 um apart: 2 um of span takes two, 5 nm more takes three} -body {
+    list [kurfold::tie_steps 2000] [kurfold::tie_steps 2005]
+} -result {{0 2000} {0 1000 2005}}
 test guard_ring.width_inside {one contact row} -body {
     drawn {kurfold::guard_ring {type p box {0 0 2 2} width 0.3}}
 } -result drawn

@@ -55,7 +55,7 @@ The `prims` configuration (signoff/prims.toml) signs off the test cells at five 
 | draw_a02, draw_a06, draw_a07, draw_a13 | mirror arrays of a random draw of the generator |
 | draw_c01, draw_c05 | cascode mirrors of the same draw |
 
-Every cell but device_limits holds one primitive, whose parameters are listed in cells/primitives.tcl. Its layout is drawn from that entry by cells/NAME.tcl, and its schematic in schematics/ is written from the same entry by schematics/write.tcl (`make schematics`, and `make sizes` for the scaler), through the netlist procs of lib/netlist.tcl, which share only the parameter checks and the array placement with the drawing code. device_limits has a schematic written by hand. The seven cells from nmirror_large to nmirror_tall and nmirror_array are extracted with wire resistance and capacitance (`parasitics = "rc"`); the scaler and the draw_ cells are extracted as capacitance only, because Magic's resistance extraction of their continuous tie rows takes minutes a cell (draw_a02 6 minutes, draw_a13 more than 11). nmirror_tall, pmirror_wide and pmirror_long are parameter sets of a random draw that left active more than 20 um from its ties before the generator placed tie straps. They are held by drc, lvs, pex and the guard-ring check, and no bench measures them. The mirror bench (benches/mirror.sp) prints `copy_error_pct`, the largest copy error of every output of the first three cells at 1 uA and 8 uA with the outputs held at 0.6 V. In `signoff run signoff/prims.toml` the worst copy error of the extracted cells is 0.101 % at ff_125 against the 0.2 % limit, and drc, lvs and pex pass on all fifteen laid-out cells (runs of those checks alone on this tree, doc/primitives.rst).
+Every cell but device_limits holds one primitive, whose parameters are listed in cells/primitives.tcl. Its layout is drawn from that entry by cells/NAME.tcl, and its schematic in schematics/ is written from the same entry by schematics/write.tcl (`make schematics`, and `make sizes` for the scaler), through the netlist procs of lib/netlist.tcl, which share only the parameter checks and the array placement with the drawing code. device_limits has a schematic written by hand. Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`). The rings and tie straps carry single contact cuts at most 2 um apart, because Magic's resistance extraction of continuous cut rows took minutes a cell (draw_a02 6 minutes, draw_a13 and the scaler more than 11, stopped). nmirror_tall, pmirror_wide and pmirror_long are parameter sets of a random draw that left active more than 20 um from its ties before the generator placed tie straps. They are held by drc, lvs, pex and the guard-ring check, and no bench measures them. The mirror bench (benches/mirror.sp) prints `copy_error_pct`, the largest copy error of every output of the first three cells at 1 uA and 8 uA with the outputs held at 0.6 V. In `signoff run signoff/prims.toml` the worst copy error of the extracted cells is 0.101 % at ff_125 against the 0.2 % limit, and drc, lvs and pex pass on all fifteen laid-out cells (runs of those checks alone on this tree, doc/primitives.rst).
 
 tools/guard_check.py checks that every NMOS gate lies inside a closed p+ ring that holds no n-well and every PMOS gate inside a closed n-well tie ring that holds no NMOS gate. It also checks that every point of every device's active area lies within 20 um of a tie of its ring (LU.a, LU.b), which the kit's LU.b check does not do for an active shape that reaches the tie region only in part. `make check-guard` runs it on every built cell.
 
@@ -67,7 +67,7 @@ The copier is drawn in two forms, xschem/copier_p.sch (PMOS copies, the chosen f
 
 xschem/folder8.sch is the whole folding amplifier, drawn by xschem/draw_folder8.tcl from the copier's device list, the comparator_stage cell and the sizing table (each scaler leg has its own size key, copier_p.leg.k). Its benches are benches/folder8_dc.sp, folder8_folds.sp and folder8_step.sp, and benches/folder8_measure.py turns their data into the figures of the folder8 rows. The step bench and the transient case of tests/cases/folder8 start from the node voltages that tools/nodesets.tcl writes (`make bench-inputs`). signoff/folder8.toml signs off the schematic with the dc and step benches at fifteen corners (about 19 minutes on two cores). The folds bench is not in it, because its steps back across a fold fall back to source stepping and a sample takes about three minutes (tests/test_folder8_folds.py runs it once at tt_27 against the dc sweep), and every folder8 row stays on the pending list with the figures of doc/folder8.rst.
 
-lib/mirror_array.tcl draws a ratioed mirror of equal units in a common-centroid grid with dummies, optional cascodes and a guard ring (nmirror_array is a small cascoded example), and the scaler cell uses it for the folder's scaler (reference 32, legs of 2k + 4, fold units of 4 quarter units), with its unit map committed as cells/scaler.map and its schematic written by schematics/write.tcl. The array bench (benches/array.sp) holds the scaler's ratios to the array_ratio_error row on the extracted cell, which is extracted as capacitance only; study/scaler/rails.py estimates, outside CI, what the source rails' resistance adds. doc/primitives.rst describes the generator.
+lib/mirror_array.tcl draws a ratioed mirror of equal units in a common-centroid grid with dummies, optional cascodes and a guard ring (nmirror_array is a small cascoded example), and the scaler cell uses it for the folder's scaler (reference 32, legs of 2k + 4, fold units of 4 quarter units), with its unit map committed as cells/scaler.map and its schematic written by schematics/write.tcl. The array bench (benches/array.sp) holds the scaler's ratios to the array_ratio_error row on the extracted cell, and study/scaler/rails.py computes, outside CI, what the source rails' resistance adds, as a check of the extraction. doc/primitives.rst describes the generator.
 
 The comparator of one fold is xschem/comparator.sch, drawn by xschem/draw_comparator.tcl with the copy and leg sizes of copier_p: the node with its copy and scaler leg k, a pair referred to the set point, a second stage that gives the inverter chain a full swing, and a clamp driven from the first stage. The same script draws xschem/comparator_stage.sch, the comparator without its copy and leg, from the same list of stage devices. The comparator is a schematic-only cell of signoff/prims.toml, with three benches (benches/comparator.sp, comparator_recovery.sp and comparator_mc.sp) whose data benches/comparator_measure.py turns into the rows comparator_decision_error, comparator_supply, comparator_supply_trip, comparator_recovery and comparator_offset_mc. study/comparator/loop.py measures the phase margin of the comparator's clamp loop outside CI. doc/comparator.rst gives the circuit and the figures. The decision error is met on the schematic; the recovery, supply and Monte Carlo rows are not, and signoff/pending lists each with its figure.
 
