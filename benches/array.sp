@@ -6,7 +6,7 @@ Vbench bench 0 {vdd}
 
 Iref bench iref 8u
 Vref iref ref 0
-XDUT ref l1 l2 l3 l4 l5 l6 l7 y1 y2 y3 y4 y5 y6 y7 g vss scaler
+XDUT ref l1 l2 l3 l4 l5 l6 l7 y1 y2 y3 y4 y5 y6 y7 k g vss scaler
 
 * Ideal loop holding the reference drain at 0.6 V. An E source lets Newton wander far off the
 * rails on G, so the gate is driven by a B source that tanh keeps inside the supply.
@@ -27,14 +27,15 @@ Vy4 y4 0 0.6
 Vy5 y5 0 0.6
 Vy6 y6 0 0.6
 Vy7 y7 0 0.6
+Vk k 0 0.6
 
 .control
 set num_threads=1
 op
 let iref = i(vref)
-compose units values 6 8 10 12 14 16 18 4 4 4 4 4 4 4
+compose units values 6 8 10 12 14 16 18 4 4 4 4 4 4 4 8
 let k = 0
-foreach pin l1 l2 l3 l4 l5 l6 l7 y1 y2 y3 y4 y5 y6 y7
+foreach pin l1 l2 l3 l4 l5 l6 l7 y1 y2 y3 y4 y5 y6 y7 k
   * the sink current leaves the held node, so it reads negative through its source
   let error = 100 * abs(-i(v{$pin}) / (units[k] / 32 * iref) - 1)
   if k = 0

@@ -45,7 +45,7 @@ proc primitive_cells {} {
 
 # The folder's scaler in quarter units of IF/4 from the sizing table, which the caller has read:
 # reference 32, leg k has 2k units and the four that balance the copy's half of the keep-alive,
-# each fold unit IY has 4
+# each fold unit IY has 4, and K has the 8 that sink the copier's keep-alive
 proc scaler_parameters {} {
     set devices {REF 32}
     for {set k 1} {$k <= 7} {incr k} {
@@ -54,6 +54,7 @@ proc scaler_parameters {} {
     for {set k 1} {$k <= 7} {incr k} {
         lappend devices Y$k 4
     }
+    lappend devices K 8
     set unit [dict create w [kurfold::size copier_p unit w] l [kurfold::size copier_p unit l]]
     return [dict create type n unit $unit devices $devices rows 8]
 }

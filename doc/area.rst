@@ -14,7 +14,7 @@ its own test cell before the folder is placed.
      - drawn (um2)
    * - scaler (reference, legs, keep-alive units, fold units, dummies, ring)
      - 8,000
-     - 104,440 (144 units of 2/40 um, no keep-alive units yet)
+     - 115,020 (152 units of 2/40 um)
    * - copier (copy line, amplifier and output stage, catch, set-point loop, Csp and Cvb)
      - 2,500
      - not laid out
@@ -37,8 +37,10 @@ Scaler units
 The scaler was built with the unit of the sizing table and with two candidate units, by
 changing copier_p.unit.w in a copy of the tree and running ``make`` and ``signoff run`` with
 drc and lvs on a configuration that held the scaler alone. Each build passed drc and lvs,
-the schematic written by schematics/write.tcl from the changed table. The area is signoff's
-scaler.area_um2, and the gate is the 144 units' W x L without dummies.
+the schematic written by schematics/write.tcl from the changed table. These builds hold
+the 144 units of the scaler before the 8 keep-alive units K were added. The area is
+signoff's scaler.area_um2, and the gate is the units' W x L without dummies. With K the
+cell of 2/40 um units covers 115,020 um2 with 12,160 um2 of gate (10.6 %), in 8 rows of 19.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +64,8 @@ scaler.area_um2, and the gate is the 144 units' W x L without dummies.
 
 A unit four times narrower takes only 12 % off the drawn area, because the row pitch is
 W + 10.25 um, most of it drain tracks, tie strap and source band, and the dummy rows and row
-ends take 56 of the 200 sites. With the eight keep-alive units the scaler holds 152 units,
-and 8,000 um2 then needs a gate share of 57 % with 0.75/40 um units or 38 % with 0.5/40 um
+ends take 56 of the 200 sites (58 of 210 with K). With the eight keep-alive units the
+scaler holds 152 units, and 8,000 um2 then needs a gate share of 57 % with 0.75/40 um units or 38 % with 0.5/40 um
 units (DR-26). The present array style reaches 3 % to 11 %, so the scaler row of the budget
 waits for the dense array style, and the sizing does not take the drawn area as a
 constraint yet.

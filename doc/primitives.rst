@@ -194,8 +194,9 @@ in one row, and each limit just inside and just past.
 
 The scaler (cells/scaler.tcl) is the folder's NMOS scaler as a test cell: quarter units
 of 2/40 um from the sizing table in four segments, the reference of 32 units, leg k of
-2k + 4 units (the four that balance the copy's half of the keep-alive included) and
-seven fold units of 4, in 8 rows of 18. Because the copier study chose the PMOS copier,
+2k + 4 units (the four that balance the copy's half of the keep-alive included),
+seven fold units of 4 and K, the 8 units that will sink the copier's keep-alive, 152 units
+in 8 rows of 19. Because the copier study chose the PMOS copier,
 the scaler is NMOS and sits in a substrate ring, where the PMOS scaler of the NMOS copier
 would have had an n-well ring. Its schematic, schematics/scaler.spice, is
 written by schematics/write.tcl from the same entry of cells/primitives.tcl and the
@@ -210,18 +211,21 @@ capacitance only, the scaler was clean in drc and lvs, its unit map equalled the
 committed one, and array_ratio_error was at most 0.000198 % at the five corners (ff_125
 worst) against 0.2 %. The spacing fault
 (tests/faults/mirror_array_spacing.patch, units 400 nm closer) fails drc as it must.
-The cell covers 104,440 um2, and its wiring is extracted with resistance and
-capacitance. With tie cuts every 2 um its extraction took 32 s of one core, against
-more than 11 minutes (stopped) with continuous cut rows. study/scaler/rails.py (outside
+The cell covers 115,020 um2 (104,440 um2 before K was added), and its wiring is
+extracted with resistance and capacitance. With tie cuts every 2 um its extraction took
+32 s of one core (144 units), against more than 11 minutes (stopped) with continuous cut
+rows. study/scaler/rails.py (outside
 CI, tested in tests/test_scaler_rails.py against two small networks with closed-form
 node voltages) puts the drop along the Metal1 source rails on every site of the
 committed map, with the kit's 0.110 Ohm per square for Metal1 (RSH_RES_METAL1), one unit
 pitch of rail beyond each row end, and the unit's loss of 1.215 % of its current per mV
-of source rise from an ngspice operating point at tt_27. It gives a largest source rise
-of 0.063 mV and a largest ratio error of 0.032 % at Y4. The array bench on the extracted
-cell (``signoff sim signoff/prims.toml array --corner tt_27`` on a copy of this tree)
-gave 0.0329 % at Y4, the same output and within 0.001 % of the calculation, against the
-row's 0.2 %.
+of source rise from an ngspice operating point at tt_27. On the map of 144 units it gave
+a largest source rise of 0.063 mV and a largest ratio error of 0.032 % at Y4, and the
+array bench on the extracted cell (``signoff sim signoff/prims.toml array --corner
+tt_27`` on a copy of the tree) gave 0.0329 % at Y4, the same output and within 0.001 %
+of the calculation, against the row's 0.2 %. On the present map of 152 units the
+calculation gives 0.070 mV and 0.0356 % at Y4 (K -0.0182 %), and the same bench run gave
+0.0366 % at Y4 (K 0.0173 %).
 
 Netlists
 ========

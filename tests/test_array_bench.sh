@@ -6,7 +6,7 @@ work=$root/build/run/array_bench
 rm -rf "$work"
 mkdir -p "$work"
 failures=0
-pins="l1 l2 l3 l4 l5 l6 l7 y1 y2 y3 y4 y5 y6 y7"
+pins="l1 l2 l3 l4 l5 l6 l7 y1 y2 y3 y4 y5 y6 y7 k"
 
 report() {
     if [ "$2" = pass ]; then
@@ -34,7 +34,7 @@ stub() {
         pin=$(echo "${pair%%=*}" | tr a-z A-Z)
         script="$script -e s/FACTOR_$pin\\b/${pair#*=}/g"
     done
-    sed $script -e 's/FACTOR_[LY][1-7]\b/1/g' "$root/tests/cases/array/stub.spice.in" > "$work/$name/stub.spice"
+    sed $script -e 's/FACTOR_[LY][1-7]\b/1/g' -e 's/FACTOR_K\b/1/g' "$root/tests/cases/array/stub.spice.in" > "$work/$name/stub.spice"
     sed -e 's/{vdd}/1.2/g' -e '/^\.control/i .include stub.spice' "$root/benches/array.sp" > "$work/$name/array.sp"
 }
 
@@ -72,8 +72,8 @@ expect_errors() {
     fi
 
     mapfile -t printed < <(grep '^ratio_error_pct=' <<< "$figures" | cut -d= -f2)
-    if [ "${#printed[@]}" -ne 14 ]; then
-        report "$name" fail "${#printed[@]} ratio_error_pct lines, expected 14"
+    if [ "${#printed[@]}" -ne 15 ]; then
+        report "$name" fail "${#printed[@]} ratio_error_pct lines, expected 15"
         return
     fi
     for pin in $pins; do
@@ -142,10 +142,10 @@ stub past_limit Y2=0.9979
 expect_errors past_limit 0.21 y2=0.21
 
 # LARGEST, BOTH ORDERS
-stub largest_last L1=1.0005 Y7=0.9985
-expect_errors largest_last 0.15 l1=0.05 y7=0.15
-stub largest_first L1=1.0015 Y7=0.9995
-expect_errors largest_first 0.15 l1=0.15 y7=0.05
+stub largest_last L1=1.0005 K=0.9985
+expect_errors largest_last 0.15 l1=0.05 k=0.15
+stub largest_first L1=1.0015 K=0.9995
+expect_errors largest_first 0.15 l1=0.15 k=0.05
 
 # An output that sources its current in place of sinking it is 200 % off, not exact
 stub output_reversed Y1=-1

@@ -51,7 +51,7 @@ The `prims` configuration (signoff/prims.toml) signs off the test cells at five 
 | pmirror_long | PMOS cascode mirror 1:3:3:2, mirror fingers 6.53/12.09 um in two segments |
 | nmirror_tall | NMOS cascode mirror 1:3:2:2, mirror fingers 5.2/8 um |
 | nmirror_array | NMOS mirror array 4:2:6 of 1/2 um units in two rows, under cascodes |
-| scaler | the folder's NMOS scaler, 144 quarter units in 8 rows of 18 |
+| scaler | the folder's NMOS scaler, 152 quarter units in 8 rows of 19, the 8 keep-alive units K included |
 | draw_a02, draw_a06, draw_a07, draw_a13 | mirror arrays of a random draw of the generator |
 | draw_c01, draw_c05 | cascode mirrors of the same draw |
 
@@ -67,7 +67,7 @@ The copier is drawn in two forms, xschem/copier_p.sch (PMOS copies, the chosen f
 
 xschem/folder8.sch is the whole folding amplifier, drawn by xschem/draw_folder8.tcl from the copier's device list, the comparator_stage cell and the sizing table (each scaler leg has its own size key, copier_p.leg.k). Its benches are benches/folder8_dc.sp, folder8_folds.sp and folder8_step.sp, and benches/folder8_measure.py turns their data into the figures of the folder8 rows. The step bench and the transient case of tests/cases/folder8 start from the node voltages that tools/nodesets.tcl writes (`make bench-inputs`). signoff/folder8.toml signs off the schematic with the dc and step benches at fifteen corners (about 19 minutes on two cores). The folds bench is not in it, because its steps back across a fold fall back to source stepping and a sample takes about three minutes (tests/test_folder8_folds.py runs it once at tt_27 against the dc sweep), and every folder8 row stays on the pending list with the figures of doc/folder8.rst.
 
-lib/mirror_array.tcl draws a ratioed mirror of equal units in a common-centroid grid with dummies, optional cascodes and a guard ring (nmirror_array is a small cascoded example), and the scaler cell uses it for the folder's scaler (reference 32, legs of 2k + 4, fold units of 4 quarter units), with its unit map committed as cells/scaler.map and its schematic written by schematics/write.tcl. The array bench (benches/array.sp) holds the scaler's ratios to the array_ratio_error row on the extracted cell, and study/scaler/rails.py computes, outside CI, what the source rails' resistance adds, as a check of the extraction. doc/primitives.rst describes the generator.
+lib/mirror_array.tcl draws a ratioed mirror of equal units in a common-centroid grid with dummies, optional cascodes and a guard ring (nmirror_array is a small cascoded example), and the scaler cell uses it for the folder's scaler (reference 32, legs of 2k + 4, fold units of 4 and the 8 keep-alive units K, in quarter units), with its unit map committed as cells/scaler.map and its schematic written by schematics/write.tcl. The array bench (benches/array.sp) holds the scaler's ratios to the array_ratio_error row on the extracted cell, and study/scaler/rails.py computes, outside CI, what the source rails' resistance adds, as a check of the extraction. doc/primitives.rst describes the generator.
 
 The comparator of one fold is xschem/comparator.sch, drawn by xschem/draw_comparator.tcl with the copy and leg sizes of copier_p: the node with its copy and scaler leg k, a pair referred to the set point, a second stage that gives the inverter chain a full swing, and a clamp driven from the first stage. The same script draws xschem/comparator_stage.sch, the comparator without its copy and leg, from the same list of stage devices. The comparator is a schematic-only cell of signoff/prims.toml, with three benches (benches/comparator.sp, comparator_recovery.sp and comparator_mc.sp) whose data benches/comparator_measure.py turns into the rows comparator_decision_error, comparator_supply, comparator_supply_trip, comparator_recovery and comparator_offset_mc. study/comparator/loop.py measures the phase margin of the comparator's clamp loop outside CI. doc/comparator.rst gives the circuit and the figures. The decision error is met on the schematic; the recovery, supply and Monte Carlo rows are not, and signoff/pending lists each with its figure.
 
