@@ -213,8 +213,8 @@ worst) against 0.2 %. The spacing fault
 (tests/faults/mirror_array_spacing.patch, units 400 nm closer) fails drc as it must.
 The cell covers 115,020 um2 (104,440 um2 before K was added), and its wiring is
 extracted with resistance and capacitance. With tie cuts every 2 um its extraction took
-32 s of one core (144 units), against more than 11 minutes (stopped) with continuous cut
-rows. study/scaler/rails.py (outside
+32 s of one core (144 units), where with continuous cut rows it had not finished after
+11 minutes. study/scaler/rails.py (outside
 CI, tested in tests/test_scaler_rails.py against two small networks with closed-form
 node voltages) puts the drop along the Metal1 source rails on every site of the
 committed map, with the kit's 0.110 Ohm per square for Metal1 (RSH_RES_METAL1), one unit

@@ -50,7 +50,10 @@ namespace eval kurfold {
 
     # MIRROR ARRAY
     proc mirror_array_ports {params} {
-        set c [mirror_array_check $params]
+        return [array_pins [mirror_array_check $params]]
+    }
+
+    proc array_pins {c} {
         set ports [dict get $c names]
         lappend ports G
         if {[dict get $c cascode] ne ""} {
@@ -95,12 +98,15 @@ namespace eval kurfold {
         set dummies [expr {$rows > 1 ? ($rows + 2) * ($columns + 2) - $rows * $columns : 2}]
         lappend lines "* dummies, $dummies units"
         lappend lines {*}[device_lines DUMMY [dict replace $unit nf $dummies] $rail $rail $rail $rail]
-        return [subckt $name [mirror_array_ports $params] $lines]
+        return [subckt $name [array_pins $c] $lines]
     }
 
     # CASCODE MIRROR
     proc cascode_mirror_ports {params} {
-        set c [cascode_mirror_check $params]
+        return [mirror_pins [cascode_mirror_check $params]]
+    }
+
+    proc mirror_pins {c} {
         set ports IN
         for {set k 1} {$k <= [llength [dict get $c outputs]]} {incr k} {
             lappend ports OUT$k
@@ -134,6 +140,6 @@ namespace eval kurfold {
         lappend lines "* bias"
         lappend lines {*}[device_lines T [dict get $c tap] VB IN $rail $rail]
         lappend lines {*}[device_lines B [dict get $c load] VB VB $other $other]
-        return [subckt $name [cascode_mirror_ports $params] $lines]
+        return [subckt $name [mirror_pins $c] $lines]
     }
 }

@@ -18,10 +18,7 @@ proc ::kurfold::primitives::drawings {} {
 
 proc ::kurfold::primitives::main {arguments} {
     variable ::kurfold::schematic::root
-    set options [options schematics/write.tcl $arguments]
-    if {[dict get $options out] eq [file join $root xschem]} {
-        dict set options out [file join $root schematics]
-    }
+    set options [options schematics/write.tcl $arguments schematics]
     lappend ::auto_path [file join $root lib]
     package require kurfold
     read_sizes [dict get $options sizes]

@@ -35,6 +35,18 @@ follows() {
     fi
 }
 
+# lacks CASE SCRIPT KEY: a table without KEY must stop SCRIPT with a message naming it
+lacks() {
+    grep -v "$3" "$root/sizing/sizes.tcl" > "$work/$1.tcl"
+    if draw "$2" --check --sizes "$work/$1.tcl" > "$work/$1.out" 2>&1; then
+        echo "not ok draw_copier.$1 (the script ran without $3)"
+    elif grep -q "$3" "$work/$1.out"; then
+        echo "ok draw_copier.$1"
+    else
+        echo "not ok draw_copier.$1 (no message naming the key)"
+    fi
+}
+
 matches committed_matches xschem/draw_copier.tcl
 follows segments_follow_table xschem/draw_copier.tcl 's/^\(\s*copier_p\.copy\.segments\s*\)1$/\12/' \
     "a two-segment copy drew the committed schematic"
@@ -69,24 +81,10 @@ fi
 matches primitives_schematics_match schematics/write.tcl
 follows scaler_unit_follows_table schematics/write.tcl 's/^\(\s*copier_p\.unit\.w\s*\)2$/\11.5/' \
     "a 1.5 um unit wrote the committed scaler schematic"
-grep -v 'copier_p.unit.l' "$root/sizing/sizes.tcl" > "$work/scaler_missing.tcl"
-if draw schematics/write.tcl --check --sizes "$work/scaler_missing.tcl" > "$work/scaler_missing.out" 2>&1; then
-    echo "not ok draw_copier.scaler_missing_key (the script ran without copier_p.unit.l)"
-elif grep -q "copier_p.unit.l" "$work/scaler_missing.out"; then
-    echo "ok draw_copier.scaler_missing_key"
-else
-    echo "not ok draw_copier.scaler_missing_key (no message naming the key)"
-fi
+lacks scaler_missing_key schematics/write.tcl copier_p.unit.l
 
 # FOLDER8
 matches folder8_committed_matches xschem/draw_folder8.tcl
 follows folder8_leg_follows_table xschem/draw_folder8.tcl 's/^\(\s*copier_p\.leg\.4\.segments\s*\)4$/\15/' \
     "a five-segment leg 4 drew the committed folder"
-grep -v 'copier_p.leg.7.segments' "$root/sizing/sizes.tcl" > "$work/folder8_missing.tcl"
-if draw xschem/draw_folder8.tcl --check --sizes "$work/folder8_missing.tcl" > "$work/folder8_missing.out" 2>&1; then
-    echo "not ok draw_copier.folder8_missing_key (the script ran without copier_p.leg.7.segments)"
-elif grep -q "copier_p.leg.7.segments" "$work/folder8_missing.out"; then
-    echo "ok draw_copier.folder8_missing_key"
-else
-    echo "not ok draw_copier.folder8_missing_key (no message naming the key)"
-fi
+lacks folder8_missing_key xschem/draw_folder8.tcl copier_p.leg.7.segments

@@ -213,9 +213,9 @@ proc ::kurfold::schematic::render {sch} {
 }
 
 # SCRIPTS
-proc ::kurfold::schematic::options {script arguments} {
+proc ::kurfold::schematic::options {script arguments {folder xschem}} {
     variable root
-    set options [dict create sizes {} out [file join $root xschem] check 0]
+    set options [dict create sizes {} out [file join $root $folder] check 0]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
         switch -- $option {

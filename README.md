@@ -55,7 +55,7 @@ The `prims` configuration (signoff/prims.toml) signs off the test cells at five 
 | draw_a02, draw_a06, draw_a07, draw_a13 | mirror arrays of a random draw of the generator |
 | draw_c01, draw_c05 | cascode mirrors of the same draw |
 
-Every cell but device_limits holds one primitive, whose parameters are listed in cells/primitives.tcl. Its layout is drawn from that entry by cells/NAME.tcl, and its schematic in schematics/ is written from the same entry by schematics/write.tcl (`make schematics`, and `make sizes` for the scaler), through the netlist procs of lib/netlist.tcl, which share only the parameter checks and the array placement with the drawing code. device_limits has a schematic written by hand. Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`). The rings and tie straps carry single contact cuts at most 2 um apart, because Magic's resistance extraction of continuous cut rows took minutes a cell (draw_a02 6 minutes, draw_a13 and the scaler more than 11, stopped). nmirror_tall, pmirror_wide and pmirror_long are parameter sets of a random draw that left active more than 20 um from its ties before the generator placed tie straps. They are held by drc, lvs, pex and the guard-ring check, and no bench measures them. The mirror bench (benches/mirror.sp) prints `copy_error_pct`, the largest copy error of every output of the first three cells at 1 uA and 8 uA with the outputs held at 0.6 V. In `signoff run signoff/prims.toml` the worst copy error of the extracted cells is 0.101 % at ff_125 against the 0.2 % limit, and drc, lvs and pex pass on all fifteen laid-out cells (runs of those checks alone on this tree, doc/primitives.rst).
+Every cell but device_limits holds one primitive, whose parameters are listed in cells/primitives.tcl. Its layout is drawn from that entry by cells/NAME.tcl, and its schematic in schematics/ is written from the same entry by schematics/write.tcl (`make schematics`, and `make sizes` for the scaler), through the netlist procs of lib/netlist.tcl, which share only the parameter checks and the array placement with the drawing code. device_limits has a schematic written by hand. Every cell is extracted with wire resistance and capacitance (`parasitics = "rc"`). The rings and tie straps carry single contact cuts at most 2 um apart, because Magic's resistance extraction of continuous cut rows took minutes a cell (draw_a02 6 minutes; draw_a13 and the scaler had not finished after 11 minutes). nmirror_tall, pmirror_wide and pmirror_long are parameter sets of a random draw that left active more than 20 um from its ties before the generator placed tie straps. They are held by drc, lvs, pex and the guard-ring check, and no bench measures them. The mirror bench (benches/mirror.sp) prints `copy_error_pct`, the largest copy error of every output of the first three cells at 1 uA and 8 uA with the outputs held at 0.6 V. In `signoff run signoff/prims.toml` the worst copy error of the extracted cells is 0.101 % at ff_125 against the 0.2 % limit, and drc, lvs and pex pass on all fifteen laid-out cells (runs of those checks alone on this tree, doc/primitives.rst).
 
 tools/guard_check.py checks that every NMOS gate lies inside a closed p+ ring that holds no n-well and every PMOS gate inside a closed n-well tie ring that holds no NMOS gate. It also checks that every point of every device's active area lies within 20 um of a tie of its ring (LU.a, LU.b), which the kit's LU.b check does not do for an active shape that reaches the tie region only in part. `make check-guard` runs it on every built cell.
 
