@@ -18,9 +18,10 @@ Ports
    * - VDD, VSS
      - 1.2 V supply
    * - IIN
-     - input current, 0 to 8 uA, into the copier
+     - input current, 0 to 8 uA, drawn out of the pin to VSS by the signal
+       source (the copier sources it from VDD)
    * - IREF
-     - 8 uA reference from the bench supply
+     - 8 uA reference into the pin, fed from outside the block
    * - IOUT
      - folded output current, held at 0.6 V by the load
    * - T1 to T7
@@ -54,8 +55,9 @@ Benches
 =======
 
 The benches are plain ngspice decks in benches/, and benches/folder8_measure.py
-turns their data into figures. Every deck holds IOUT at {vout} (0.6 V) and feeds
-IIN and IREF from a bench supply.
+turns their data into figures. Every deck holds IOUT at {vout} (0.6 V), draws
+IIN out of its pin to VSS and feeds IREF from a bench supply, so supply_ua is
+the VDD pin current with the input current included and IREF left out.
 
 .. list-table::
    :header-rows: 1
@@ -268,8 +270,10 @@ the moves cost tens of iterations a fold, and the bisection steps down across
 the fold one to three times a fold, each time through source stepping
 (975 iterations or more). A sample therefore still costs about two to three
 minutes, against the plan's 3 s, and the 600 samples of fold_point_mc would
-take about 29 hours of one core. The row stays open until a step down across a
-fold is cheap, which the comparator of step 7 has to give (its decision chain
+take about 29 hours of one core. The schematic fails fold_point_mc, because the
+copier's keep-alive gives fold 7 a sigma of 98.7 nA and a mean of -89.6 nA in
+the copier study. Its bench waits until a step down across a fold is
+cheap, which the comparator of step 7 has to give (its decision chain
 sits in its linear region just below the fold today), or until the search can
 do without it. The dc runs also stay two to fourteen times the plan's 10 s and
 the step runs two to four times.
