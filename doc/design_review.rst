@@ -213,7 +213,7 @@ Review of the plan
 
        folder8 dc bench on the schematic in ``signoff run
        signoff/folder8.toml``: transfer error 5.2 nA to 26.2 nA at the
-       fourteen corners that give a value (doc/folder8.rst).
+       fourteen corners at 1.2 V that give a value (doc/folder8.rst).
 
        planned: transfer_error on the extracted folder.
 

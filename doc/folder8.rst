@@ -234,9 +234,12 @@ cores. The figures with IOUT at 0.6 V are these.
      - 961.5, 7106.5
      - 61.9
 
-- The transfer error and the supply are met at fourteen corners. At fs_27 a
-  point of the 1 nA pass failed gmin stepping, source stepping and ngspice's
-  transient fallback, so that run gives no figures.
+- The transfer error and the supply are met at fourteen of the corners at
+  1.2 V. The transfer error fails at ss, -25 C with VDD at 1.08 V, because
+  each fold unit steered to IOUT carries less than a fold when the steering
+  gate's drop grows at low supply. At fs_27 a point of the 1 nA pass failed
+  gmin stepping, source stepping and ngspice's transient fallback, so that
+  run gives no figures.
 - The fold error is not met anywhere. At tt_27 fold 7 lies 89.5 nA high,
   which is the copier's keep-alive offset that the copier study found (a
   fold 7 mean of -89.6 nA in its Monte Carlo, counted as copy minus leg, so
