@@ -366,7 +366,7 @@ models, found five cases. The fixes are in the plan.
 
        folder8 dc bench (benches/folder8_dc.sp) on the schematic, largest
        VDD current over the whole sweep: 60.2 uA to 66.5 uA (ff_27) at the
-       fourteen corners that give a value, in ``signoff run
+       fourteen corners at 1.2 V that give a value, in ``signoff run
        signoff/folder8.toml`` (doc/folder8.rst).
    * - DR-21
      - The DC fold point from 10 nA steps is known only within 5 nA, and the

@@ -275,9 +275,9 @@ the fold one to three times a fold, each time through source stepping
 minutes, against the plan's 3 s, and the 600 samples of fold_point_mc would
 take about 29 hours of one core. The schematic fails fold_point_mc, because the
 copier's keep-alive gives fold 7 a sigma of 98.7 nA and a mean of -89.6 nA in
-the copier study. Its bench waits until a step down across a fold is
-cheap, which the comparator of step 7 has to give (its decision chain
-sits in its linear region just below the fold today), or until the search can
+the copier study. Its bench waits until a step down across a fold is cheap,
+which the comparator of step 7 has to give (its decision chain sits in its
+linear region just below the fold today), or until the search can
 do without it. The dc runs also stay two to fourteen times the plan's 10 s and
 the step runs two to four times.
 
